@@ -1,0 +1,31 @@
+#!/usr/bin/env tclsh
+# test.tcl: the project's tests, as CI runs them: every tests/test_*.tcl (the
+# measurement code's own tests), then `signoff run`, whole, on each configuration
+# (scripts/check.tcl), which counts as one test each. Ends with 'N passed, N failed'.
+set root [file normalize [file dirname [info script]]/..]
+cd $root
+file mkdir build
+set passed 0
+set failed 0
+foreach t [lsort [glob -nocomplain tests/test_*.tcl]] {
+    puts "test: $t"
+    set rc [catch {exec tclsh $t 2>@1} out]
+    puts $out
+    if {[regexp -line {^(\d+) passed, (\d+) failed$} [lindex [split [string trim $out] \n] end] -> p f]} {
+        incr passed $p; incr failed $f
+        if {$rc && $f == 0} { incr failed }
+    } else {
+        puts "test: $t ended without its counts"; incr failed
+    }
+}
+# signoff run on each configuration: one test a configuration
+set rc [catch {exec tclsh scripts/check.tcl 2>@1 | tee build/check.log >@stdout}]
+set f [open build/check.log]; set text [read $f]; close $f
+set n 0
+foreach {line verdict} [regexp -all -line -inline {^check: .*: (.*)$} $text] {
+    incr n
+    if {[regexp {^SIGNOFF (PASS|OPEN)} $verdict]} { incr passed } else { incr failed }
+}
+if {$n == 0 || ($rc && $failed == 0)} { puts "test: the check gave no verdict"; incr failed }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,156 @@
+sweep-keep chip bench: sk_macro and sk_ctrl (d_cosim, Icarus) from reset
+* Calibration, a 16-word write at full supply (the last word complements the
+* canary columns), sleep, a 5 us hold at the calibrated rail, wake, read back of
+* all 16 words; then sleep again with the bench clock stopped until the array's
+* rail current settles. The digital side is tb/sk_chip_host.sv (sk_ctrl and the
+* user of its port), built by `make rtl` into build/rtl/sk_chip_host. Figures come
+* from tb/chip_post.tcl, which reads the CHIPLOG lines of this run's log and
+* chip_wave.txt written below.
+
+.include $ROOT/spice/sk_regulator.spice
+.include $ROOT/spice/sk_macro.spice
+
+* ---- bench parts (not IP): buffers from the logic's bridges into the macro pins,
+* ---- and the load on each Q pin
+* Two inverters: the first a minimum gate that the bridge drives through 500 ohm,
+* the second 4x, so the macro pins see a real gate's edge and drive.
+.subckt tb_buf in out vdd vss
+XMP1 n1 in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMN1 n1 in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMP2 out n1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1
+XMN2 out n1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+.ends
+* A flip-flop's data input (a minimum inverter) plus 10 fF of wire on each Q.
+.subckt tb_qload q vdd vss
+XMP q_n q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN q_n q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+Cw q vss 10f
+.ends
+
+* ---- supplies and reference
+Vdd vdd 0 {vdd}
+* VREF 0.25 V from the bench through 20 kohm (a bandgap divider's output)
+Vref vref_s 0 0.25
+Rref vref_s vref 20k
+
+* ---- the logic's clock: 50 MHz, digital inside XSPICE, gated off by the host's
+* ---- clk_stop once the final sleep has started
+Vcntl cntl 0 0
+aosc cntl clk_osc osc50
+.model osc50 d_osc cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-12 fall_delay=1e-12
+aclkg [clk_osc ~clk_stop] clk and2
+.model and2 d_and(rise_delay=1e-12 fall_delay=1e-12)
+
+* ---- reset: low for the first 200 ns
+Vrst rst_s 0 pwl(0 0 200n 0 200.2n {vdd})
+Rrst rst_s rst_a 1k
+Crst rst_a 0 5f
+arst [rst_a] [rst_n] adc_in
+.model adc_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1e-12 fall_delay=1e-12)
+
+* ---- the logic (one input vector; two output vectors, see sk_chip_host.sv)
+adut [clk rst_n dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
++ [clk_stop g_clk g_a3 g_a2 g_a1 g_a0 g_csel g_we g_re g_ret g_hdr g_reg g_bleed g_cap
++  g_c3 g_c2 g_c1 g_c0 g_d15 g_d14 g_d13 g_d12 g_d11 g_d10 g_d9 g_d8 g_d7 g_d6 g_d5 g_d4
++  g_d3 g_d2 g_d1 g_d0] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sk_chip_host"]
+
+* ---- bridges out: 200 ps edges, then 500 ohm into the buffers
+adac [g_clk g_a3 g_a2 g_a1 g_a0 g_csel g_we g_re g_ret g_hdr g_reg g_bleed g_cap
++ g_c3 g_c2 g_c1 g_c0 g_d15 g_d14 g_d13 g_d12 g_d11 g_d10 g_d9 g_d8 g_d7 g_d6 g_d5 g_d4
++ g_d3 g_d2 g_d1 g_d0]
++ [b_clk b_a3 b_a2 b_a1 b_a0 b_csel b_we b_re b_ret b_hdr b_reg b_bleed b_cap
++ b_c3 b_c2 b_c1 b_c0 b_d15 b_d14 b_d13 b_d12 b_d11 b_d10 b_d9 b_d8 b_d7 b_d6 b_d5 b_d4
++ b_d3 b_d2 b_d1 b_d0] dac_out
+.model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
+.subckt tb_drive b pin vdd vss
+Rs b bi 500
+Xb bi pin vdd vss tb_buf
+.ends
+Xd_clk b_clk clk_m vdd 0 tb_drive
+Xd_a3 b_a3 a3 vdd 0 tb_drive
+Xd_a2 b_a2 a2 vdd 0 tb_drive
+Xd_a1 b_a1 a1 vdd 0 tb_drive
+Xd_a0 b_a0 a0 vdd 0 tb_drive
+Xd_csel b_csel csel vdd 0 tb_drive
+Xd_we b_we we vdd 0 tb_drive
+Xd_re b_re re vdd 0 tb_drive
+Xd_ret b_ret ret vdd 0 tb_drive
+Xd_hdr b_hdr hdr_en vdd 0 tb_drive
+Xd_reg b_reg reg_en vdd 0 tb_drive
+Xd_bleed b_bleed bleed_en vdd 0 tb_drive
+Xd_cap b_cap cap_en vdd 0 tb_drive
+Xd_c3 b_c3 code3 vdd 0 tb_drive
+Xd_c2 b_c2 code2 vdd 0 tb_drive
+Xd_c1 b_c1 code1 vdd 0 tb_drive
+Xd_c0 b_c0 code0 vdd 0 tb_drive
+Xd_d15 b_d15 d15 vdd 0 tb_drive
+Xd_d14 b_d14 d14 vdd 0 tb_drive
+Xd_d13 b_d13 d13 vdd 0 tb_drive
+Xd_d12 b_d12 d12 vdd 0 tb_drive
+Xd_d11 b_d11 d11 vdd 0 tb_drive
+Xd_d10 b_d10 d10 vdd 0 tb_drive
+Xd_d9 b_d9 d9 vdd 0 tb_drive
+Xd_d8 b_d8 d8 vdd 0 tb_drive
+Xd_d7 b_d7 d7 vdd 0 tb_drive
+Xd_d6 b_d6 d6 vdd 0 tb_drive
+Xd_d5 b_d5 d5 vdd 0 tb_drive
+Xd_d4 b_d4 d4 vdd 0 tb_drive
+Xd_d3 b_d3 d3 vdd 0 tb_drive
+Xd_d2 b_d2 d2 vdd 0 tb_drive
+Xd_d1 b_d1 d1 vdd 0 tb_drive
+Xd_d0 b_d0 d0 vdd 0 tb_drive
+
+* ---- the macro
+Xmac vdd 0 vref clk_m a3 a2 a1 a0 csel we re
++ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
++ q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
++ ret hdr_en reg_en bleed_en cap_en code3 code2 code1 code0 vrail varr sk_macro
+* ammeter: the array's and canary row's rail current (every array terminal's
+* current comes from this pin in retention: word lines and bitlines sit at 0 V)
+Vamm vrail varr 0
+
+* ---- Q: loads and bridges back into the logic
+Xl15 q15 vdd 0 tb_qload
+Xl14 q14 vdd 0 tb_qload
+Xl13 q13 vdd 0 tb_qload
+Xl12 q12 vdd 0 tb_qload
+Xl11 q11 vdd 0 tb_qload
+Xl10 q10 vdd 0 tb_qload
+Xl9 q9 vdd 0 tb_qload
+Xl8 q8 vdd 0 tb_qload
+Xl7 q7 vdd 0 tb_qload
+Xl6 q6 vdd 0 tb_qload
+Xl5 q5 vdd 0 tb_qload
+Xl4 q4 vdd 0 tb_qload
+Xl3 q3 vdd 0 tb_qload
+Xl2 q2 vdd 0 tb_qload
+Xl1 q1 vdd 0 tb_qload
+Xl0 q0 vdd 0 tb_qload
+aq [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
++ [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] adc_in
+
+.options klu
+
+.control
+save v(vrail) i(vamm) v(clk_m) v(xmac.wbl0) v(xmac.wblb0) v(xmac.rbl0)
++ v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4)
++ v(q3) v(q2) v(q1) v(q0)
+* 10 ns maximum step: with longer steps the logic's shim sees the analog time step
+* back and reports a time reversal (docs/notes/chip-cosim-time-step.md)
+tran 10n 95u 0 10n
+let npts = length(time)
+echo "chip_timepoints = $&npts"
+echo "chip_sim_us = 95"
+rusage time
+set wr_singlescale
+set wr_vecnames
+let wbl0 = v(xmac.wbl0)
+let wblb0 = v(xmac.wblb0)
+let rbl0 = v(xmac.rbl0)
+wrdata chip_wave.txt v(vrail) i(vamm) v(clk_m) wbl0 wblb0 rbl0
++ v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4)
++ v(q3) v(q2) v(q1) v(q0)
+.endc
+.end

@@ -1,0 +1,77 @@
+#!/usr/bin/env tclsh
+# Tests of the chip bench's measurement code (tb/chip_meas.tcl, tb/chip_post.tcl):
+# known answers tight enough to catch a factor of 2 or a swapped edge or sign,
+# worst-case picks in both orders, and missing or garbled input, which must fail.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $root tb chip_meas.tcl]
+source [file join $here testlib.tcl]
+
+set case [file join $here cases chip_ok]
+
+# ---- known answers on the hand-made record
+set wave [chipmeas::read_wave [file join $case chip_wave.txt]]
+check_near "at: interpolated rail" [chipmeas::at $wave v(vrail) 1.749e-6] 0.6875 1e-4
+check_near "mean: 50 nA to 1 uA step" [chipmeas::mean $wave i(vamm) 8.0e-6 8.2e-6] 7.625e-7 1e-9
+check_near "mean: flat 100 nA" [chipmeas::mean $wave i(vamm) 12e-6 15e-6] 1e-7 1e-12
+check_near "code_volts 15" [chipmeas::code_volts 15] 0.70 1e-9
+check_near "code_volts 0" [chipmeas::code_volts 0] 0.25 1e-9
+check_eq "popcount" [chipmeas::popcount 0xA5C3] 8
+check_eq "hexword" [chipmeas::hexword fff7] 65527
+
+# ---- settle_time: a rising edge and a falling one (a swapped edge must not pass)
+set ramp [dict create time {0 1e-9 2e-9 3e-9} up {0 0 1.2 1.2} down {1.2 1.2 0 0}]
+check_near "settle rising to 90%" [chipmeas::settle_time $ramp up 1.2 1.2 0 3e-9] 1.9e-9 1e-12
+check_near "settle falling to 10%" [chipmeas::settle_time $ramp down 0.0 1.2 0 3e-9] 1.9e-9 1e-12
+check_eq "settle: wrong level is -1" [chipmeas::settle_time $ramp up 0.0 1.2 0 3e-9] -1
+
+# ---- max_dev: the worst deviation, above and below, in both orders
+set dev1 [dict create time {0 1 2 3} y {0.70 0.72 0.69 0.70}]
+set dev2 [dict create time {0 1 2 3} y {0.70 0.69 0.72 0.70}]
+check_near "max_dev high first" [chipmeas::max_dev $dev1 y 0.70 0 3] 0.02 1e-9
+check_near "max_dev low first" [chipmeas::max_dev $dev2 y 0.70 0 3] 0.02 1e-9
+set dev3 [dict create time {0 1 2 3} y {0.70 0.67 0.71 0.70}]
+check_near "max_dev below wins" [chipmeas::max_dev $dev3 y 0.70 0 3] 0.03 1e-9
+
+# ---- readback rules
+set f [open [file join $case run.log]]; set log [read $f]; close $f
+set ev [chipmeas::parse_log $log]
+check_eq "readback: one wrong bit" [dict get [chipmeas::readback $ev 0.005 {15 0.0 14 0.005}] errors] 1
+check_eq "readback: hold rail 20 mV off" [dict get [chipmeas::readback $ev 0.020 {15 0.0}] errors] 256
+check_eq "readback: dwell 20 mV off, last" [dict get [chipmeas::readback $ev 0.0 {15 0.0 14 0.020}] errors] 256
+check_eq "readback: dwell 20 mV off, first" [dict get [chipmeas::readback $ev 0.0 {15 0.020 14 0.0}] errors] 256
+set over [string map {cal_over=0 cal_over=1} $log]
+check_eq "readback: cal_over counts every bit" [dict get [chipmeas::readback [chipmeas::parse_log $over] 0.0 {}] errors] 256
+set missing [regsub -line {^CHIPLOG read t=8440.000 addr=2 .*$} $log {}]
+check_eq "readback: a word never read counts 16" [dict get [chipmeas::readback [chipmeas::parse_log $missing] 0.005 {}] errors] 17
+set nocal [regsub -line {^CHIPLOG cal_done .*$} $log {}]
+check_error "readback: no cal_done fails" {chipmeas::readback [chipmeas::parse_log $nocal] 0.0 {}}
+
+# ---- garbled or missing input
+check_error "parse_log: garbled field" {chipmeas::parse_log "CHIPLOG read t=1.0 addr 3"}
+check_error "parse_log: no time" {chipmeas::parse_log "CHIPLOG read addr=3"}
+check_error "hexword: not hex" {chipmeas::hexword 12g4}
+check_error "read_wave: missing file" {chipmeas::read_wave [file join $case nofile.txt]}
+set tmp [file join [pwd] build tests]
+file mkdir $tmp
+set g [open [file join $tmp bad_wave.txt] w]; puts $g "time v(vrail)\n0 0.7\n1e-6 x7"; close $g
+check_error "read_wave: garbled number" {chipmeas::read_wave [file join $tmp bad_wave.txt]}
+set g [open [file join $tmp short_wave.txt] w]; puts $g "time v(vrail)\n0 0.7\n1e-6"; close $g
+check_error "read_wave: short row" {chipmeas::read_wave [file join $tmp short_wave.txt]}
+check_error "at: outside the record" {chipmeas::at $wave v(vrail) 1.0}
+check_error "column: missing column" {chipmeas::column $wave v(nothere)}
+
+# ---- the post script on the whole case, and on a case with its waveforms missing
+set out [exec env SIGNOFF_DIR=$case SIGNOFF_VDD=1.2 tclsh [file join $root tb chip_post.tcl]]
+check_eq "post: readback_errors" [regexp -line -inline {^readback_errors = .*$} $out] {{readback_errors = 1}}
+check_eq "post: wake_ns" [regexp -line -inline {^wake_ns = .*$} $out] {{wake_ns = 202.80}}
+check_eq "post: iret_na" [regexp -line -inline {^iret_na = .*$} $out] {{iret_na = 100.000}}
+check_eq "post: rail_err_c14_mv sign" [regexp -line -inline {^rail_err_c14_mv = .*$} $out] {{rail_err_c14_mv = 5.00}}
+set nowave [file join $tmp chip_nowave]
+file mkdir $nowave
+file copy -force [file join $case run.log] $nowave
+set rc [catch {exec env SIGNOFF_DIR=$nowave SIGNOFF_VDD=1.2 tclsh [file join $root tb chip_post.tcl]} out2]
+check_eq "post: missing waveforms fail" $rc 1
+check_eq "post: missing waveforms print no figure" [regexp -line {^readback_errors = } $out2] 0
+
+finish
