@@ -1,7 +1,12 @@
 // sk_ctrl: calibration search, sleep and wake sequencer, and port mux of sweep-keep.
 //
-// At power-up (cal_en high after reset) the canary word is written at full supply,
-// then the rail steps down from code 15 to code 0. Each step: RET on, header off,
+// At power-up (cal_en high after reset) the rail cap is charged towards V(15) by
+// charge sharing: the header charges the array's rail to VDD with the cap out, then
+// the header opens and the cap is switched in, PUMP_N times (the regulator alone
+// could not charge the cap in time at ss_cold, docs/notes/ctrl-precharge.md); then
+// the regulator at code 15 with the bleed on brings rail and cap to V(15), so the
+// first step starts from V(15) and not from VDD. Then the canary word is written at
+// full supply with the cap out, and the rail steps down from code 15 to code 0. Each step: RET on, header off,
 // the rail cap in, the regulator at the code with the bleed on (descent), bleed
 // off (settle), dwell; then cap out, header on, RET off, one precharge cycle, and
 // a read of the canary row. The first mismatch is the trip: trip_code = c,
@@ -12,13 +17,18 @@
 // The macro is clocked only on accesses: m_clk is high for one cycle of clk per
 // access, with address, data and enables set up in the cycle before while m_clk is
 // low (the macro's input latches are transparent then). Q is sampled on the
-// falling edge of clk in the middle of the m_clk-high cycle.
+// falling edge of clk half a cycle after m_clk has fallen: the macro's output
+// latch holds Q while its clock is low, so the sample does not depend on how late
+// the access came in the high cycle (docs/notes/chip-cosim-time-step.md).
 //
 // Counts are in cycles of clk (50 MHz in the chip bench) and are sized at the
 // slowest corner; the sequences are those of the architecture's "Sequences".
 `timescale 1ns/1ps
 module sk_ctrl #(
-    parameter int PRE_N    = 150, // power-up: cap and rail to V(15) through the regulator
+    parameter int PUMP_N     = 14,  // power-up: charge-sharing pulses, header to rail cap
+    parameter int PUMP_ON_N  = 2,   // header on, cap out: the rail (array only) to VDD
+    parameter int PUMP_SHR_N = 10,  // header off, cap in: the rail shares its charge (R_z x C)
+    parameter int PRE_DESC_N = 250, // then the regulator at code 15 with the bleed on
     parameter int DESC_N   = 100, // descent with the bleed on
     parameter int SETTLE_N = 50,  // bleed off, rail settles within 5 mV
     parameter int DWELL_N  = 50,  // retention at the step's code
@@ -62,7 +72,10 @@ module sk_ctrl #(
 );
     typedef enum logic [4:0] {
         IDLE,       // after reset, waiting for cal_en
-        PRE,        // cap to V(15) through the regulator, header off
+        PRE_HDR,    // pump: header on, cap out
+        PRE_SHR,    // pump: header off, cap in
+        PRE_DESC,   // regulator at code 15, bleed on
+        PRE_SETTLE, // bleed off
         CW_HDR,     // cap out, header on, rail to full supply
         CW_SET,     // canary write: address and data set up, m_clk low
         CW_CLK,     // canary write: m_clk high
@@ -73,9 +86,11 @@ module sk_ctrl #(
         ST_HDR,     // step: cap out, header on
         ST_PCH,     // step: RET off, one precharge cycle, read set up
         ST_RD,      // step: m_clk high, canary row read
+        ST_TAKE,    // step: m_clk low, Q sampled on the falling edge
         ST_CHK,     // step: compare the canary word
         ACT,        // active: user accesses
         ACC_CLK,    // user access: m_clk high
+        ACC_TAKE,   // user access: m_clk low, Q sampled on the falling edge
         SL_DESC,    // sleep: descent to cal_code
         SL_SETTLE,  // sleep: bleed off
         SL_HOLD,    // sleep: hold until wake
@@ -84,16 +99,17 @@ module sk_ctrl #(
     } state_t;
 
     state_t      st;
-    logic [7:0]  cnt;
+    logic [8:0]  cnt;
+    logic [4:0]  pump;
     logic [3:0]  c;
     logic        sleep_pend;
     logic [15:0] q_s;
     logic        acc_rd;
+    logic        q_take;    // the cycle after an access: Q is held by the macro
 
-    // Q is sampled on the falling edge of clk, in the middle of the m_clk-high cycle.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) q_s <= '0;
-        else if (m_clk) q_s <= m_q;
+        else if (q_take) q_s <= m_q;
 
     function automatic logic [3:0] cal_from_trip(input logic [3:0] t, input logic [1:0] g);
         logic [4:0] s;
@@ -103,23 +119,37 @@ module sk_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            st <= IDLE; cnt <= '0; c <= 4'd15; sleep_pend <= 1'b0;
+            st <= IDLE; cnt <= '0; pump <= '0; c <= 4'd15; sleep_pend <= 1'b0;
             m_clk <= 1'b0; m_a <= '0; m_csel <= 1'b0; m_we <= 1'b0; m_re <= 1'b0; m_d <= '0;
             m_ret <= 1'b1; m_hdr_en <= 1'b0; m_reg_en <= 1'b0; m_bleed_en <= 1'b0;
             m_cap_en <= 1'b0; m_code <= 4'd15;
             cal_done <= 1'b0; cal_code <= '0; trip_code <= '0; cal_under <= 1'b0; cal_over <= 1'b0;
-            ready <= 1'b0; dout <= '0; acc_rd <= 1'b0;
+            ready <= 1'b0; dout <= '0; acc_rd <= 1'b0; q_take <= 1'b0;
         end else begin
             if (sleep) sleep_pend <= 1'b1;
+            q_take <= 1'b0;
             case (st)
             IDLE: if (cal_en) begin
-                st <= PRE; cnt <= '0; c <= 4'd15;
-                m_reg_en <= 1'b1; m_code <= 4'd15; m_bleed_en <= 1'b1; m_cap_en <= 1'b1;
-                m_hdr_en <= 1'b0; m_ret <= 1'b1;
+                st <= PRE_HDR; cnt <= '0; pump <= '0; c <= 4'd15;
+                m_reg_en <= 1'b1; m_code <= 4'd15; m_bleed_en <= 1'b0; m_cap_en <= 1'b0;
+                m_hdr_en <= 1'b1; m_ret <= 1'b1;
             end
-            PRE: if (cnt == PRE_N - 1) begin
-                st <= CW_HDR; cnt <= '0;
-                m_bleed_en <= 1'b0; m_cap_en <= 1'b0; m_hdr_en <= 1'b1;
+            PRE_HDR: if (cnt == PUMP_ON_N - 1) begin
+                st <= PRE_SHR; cnt <= '0; m_hdr_en <= 1'b0; m_cap_en <= 1'b1;
+            end else cnt <= cnt + 1'b1;
+            PRE_SHR: if (cnt == PUMP_SHR_N - 1) begin
+                cnt <= '0; pump <= pump + 1'b1;
+                if (pump == PUMP_N - 1) begin
+                    st <= PRE_DESC; m_bleed_en <= 1'b1;
+                end else begin
+                    st <= PRE_HDR; m_cap_en <= 1'b0; m_hdr_en <= 1'b1;
+                end
+            end else cnt <= cnt + 1'b1;
+            PRE_DESC: if (cnt == PRE_DESC_N - 1) begin
+                st <= PRE_SETTLE; cnt <= '0; m_bleed_en <= 1'b0;
+            end else cnt <= cnt + 1'b1;
+            PRE_SETTLE: if (cnt == SETTLE_N - 1) begin
+                st <= CW_HDR; cnt <= '0; m_cap_en <= 1'b0; m_hdr_en <= 1'b1;
             end else cnt <= cnt + 1'b1;
             CW_HDR: if (cnt == HDR_N - 1) begin
                 st <= CW_SET; cnt <= '0;
@@ -145,7 +175,8 @@ module sk_ctrl #(
                 m_ret <= 1'b0; m_csel <= 1'b1; m_re <= 1'b1; m_we <= 1'b0;
             end else cnt <= cnt + 1'b1;
             ST_PCH: begin st <= ST_RD; m_clk <= 1'b1; end
-            ST_RD:  begin st <= ST_CHK; m_clk <= 1'b0; m_re <= 1'b0; m_csel <= 1'b0; end
+            ST_RD:   begin st <= ST_TAKE; m_clk <= 1'b0; m_re <= 1'b0; m_csel <= 1'b0; q_take <= 1'b1; end
+            ST_TAKE: st <= ST_CHK;
             ST_CHK: begin
                 if (q_s != CANARY_WORD) begin
                     trip_code <= c;
@@ -179,9 +210,12 @@ module sk_ctrl #(
                 if (!m_clk) m_clk <= 1'b1;
                 else begin
                     m_clk <= 1'b0; m_we <= 1'b0; m_re <= 1'b0;
-                    if (acc_rd) dout <= q_s;
-                    st <= ACT; ready <= 1'b1;
+                    q_take <= acc_rd; st <= ACC_TAKE;
                 end
+            end
+            ACC_TAKE: begin
+                if (acc_rd) dout <= q_s;
+                st <= ACT; ready <= 1'b1;
             end
             SL_DESC: if (wake) begin
                 st <= WK_HDR; cnt <= '0; m_bleed_en <= 1'b0; m_cap_en <= 1'b0; m_hdr_en <= 1'b1;

@@ -18,6 +18,12 @@ foreach t [lsort [glob -nocomplain tests/test_*.tcl]] {
         puts "test: $t ended without its counts"; incr failed
     }
 }
+# The open items, printed whole: every figure not met and every part not built yet.
+if {[file exists signoff/pending]} {
+    set f [open signoff/pending]; set text [read $f]; close $f
+    puts "test: open items (signoff/pending):"
+    foreach line [split $text \n] { if {[string trim $line] ne "" && ![string match "#*" [string trim $line]]} { puts "  $line" } }
+}
 # signoff run on each configuration: one test a configuration
 set rc [catch {exec tclsh scripts/check.tcl 2>@1 | tee build/check.log >@stdout}]
 set f [open build/check.log]; set text [read $f]; close $f
