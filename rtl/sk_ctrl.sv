@@ -18,8 +18,8 @@
 // access, with address, data and enables set up in the cycle before while m_clk is
 // low (the macro's input latches are transparent then). Q is sampled on the
 // falling edge of clk half a cycle after m_clk has fallen: the macro's output
-// latch holds Q while its clock is low, so the sample does not depend on how late
-// the access came in the high cycle (docs/notes/chip-cosim-time-step.md).
+// latch holds Q while its clock is low, so the sample holds for any delay of the
+// controls up to a cycle (docs/notes/chip-cosim-time-step.md).
 //
 // Counts are in cycles of clk (50 MHz in the chip bench) and are sized at the
 // slowest corner; the sequences are those of the architecture's "Sequences".

@@ -56,10 +56,10 @@ adut [clk rst_n dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq
 + [clk_stop g_clk g_a3 g_a2 g_a1 g_a0 g_csel g_we g_re g_ret g_hdr g_reg g_bleed g_cap
 +  g_c3 g_c2 g_c1 g_c0 g_d15 g_d14 g_d13 g_d12 g_d11 g_d10 g_d9 g_d8 g_d7 g_d6 g_d5 g_d4
 +  g_d3 g_d2 g_d1 g_d0] ctrl
-* delay: the logic's outputs reach the bridges 9.9 ns after the clock edge that
+* delay: the logic's outputs reach the bridges 19.9 ns after the clock edge that
 * makes them, one step limit later, so the co-simulation never has to cut back an
 * analog step that it has already run past (docs/notes/chip-cosim-time-step.md).
-.model ctrl d_cosim delay=9.9e-9 simulation="ivlng" sim_args=["$ROOT/build/rtl/sk_chip_host"]
+.model ctrl d_cosim delay=19.9e-9 simulation="ivlng" sim_args=["$ROOT/build/rtl/sk_chip_host"]
 
 * ---- bridges out: 200 ps edges, then 500 ohm into the buffers
 adac [g_clk g_a3 g_a2 g_a1 g_a0 g_csel g_we g_re g_ret g_hdr g_reg g_bleed g_cap
@@ -142,9 +142,9 @@ aq [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 save v(vrail) i(vamm) v(clk_m) v(xmac.wbl0) v(xmac.wblb0) v(xmac.rbl0)
 + v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4)
 + v(q3) v(q2) v(q1) v(q0)
-* 10 ns maximum step, matched by the logic's 9.9 ns output delay
+* 20 ns maximum step, matched by the logic's 19.9 ns output delay
 * (docs/notes/chip-cosim-time-step.md)
-tran 10n 95u 0 10n uic
+tran 20n 95u 0 20n uic
 let npts = length(time)
 echo "chip_timepoints = $&npts"
 echo "chip_sim_us = 95"

@@ -17,10 +17,12 @@ abandon a time step. The shim's and code model's sources were read for this; the
 model's 'delay' parameter lets an output that is due less than 'delay' after the
 logic's time go out directly, without any truncation.
 
-Fix: the chip bench's d_cosim has delay = 9.9 ns with a 10 ns step limit. A 1.5 us
-run of the real macro then gave no report (against 3 to 10 with a 3 ns delay or
-none). The logic's outputs reach the macro 9.9 ns after their clock edge, so
-sk_ctrl samples Q on the falling edge half a cycle after the macro's clock has
-fallen, where the macro's output latch holds it, not in the high cycle. The delay
-adds about 10 ns to wake_ns, which counts it. The 10 ns step limit costs at least
-9,500 timepoints over 95 us; it is counted in the bench's timepoints.
+Fix: the chip bench's d_cosim has an output delay just under the step limit. A
+1.5 us run of the real macro gave no report with delay = 9.9 ns at a 10 ns limit
+(1,568 timepoints, 168 s) and none with delay = 19.9 ns at a 20 ns limit (210
+timepoints, 47 s), against 3 to 10 reports with a 3 ns delay or none; the bench
+uses 19.9 ns and 20 ns. The logic's outputs reach the macro 19.9 ns after their
+clock edge, so sk_ctrl samples Q on the falling edge one and a half cycles after
+the access's rising edge: 10 ns after the macro's clock rises, and held by the
+macro's output latch after it falls. The delay adds about 20 ns to wake_ns, which
+counts it.
