@@ -144,10 +144,10 @@ save v(vrail) i(vamm) v(clk_m) v(xmac.wbl0) v(xmac.wblb0) v(xmac.rbl0)
 + v(q3) v(q2) v(q1) v(q0)
 * 20 ns maximum step, matched by the logic's 19.9 ns output delay
 * (docs/notes/chip-cosim-time-step.md)
-tran 20n 95u 0 20n uic
+tran 20n 100u 0 20n uic
 let npts = length(time)
 echo "chip_timepoints = $&npts"
-echo "chip_sim_us = 95"
+echo "chip_sim_us = 100"
 rusage time
 set wr_singlescale
 set wr_vecnames

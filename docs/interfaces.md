@@ -71,3 +71,17 @@ parameters of sk_ctrl, sized at the slowest corner.
 | step c: restore | CAP_EN off, header on, wait, RET off, one precharge cycle, read the canary word | 3 + 1 + 1 |
 | sleep | RET on, header off, CAP_EN on, regulator at cal_code, bleed for the descent count, settle; the hold starts | 100 + 50 |
 | wake | CAP_EN off, header on, RET off; ready a fixed count later | 3 |
+
+## Clocks inside sk_macro
+The macro makes its timed clocks once and shares them (per-column delay elements
+cost about 0.45 pJ a cycle):
+- CLKI: the buffered clock, for the row decoder's word-line enables.
+- LCLK: CLK with its falling edge delayed (1.6 ns at tt, 2.1 ns at ss_cold): the
+  input latches and the write drivers' CLK pin, so the latches reopen and the
+  bitlines park only after every word line has fallen.
+- PCLK = LCLK & !RET: the column reads' CLK pin (Q holds under RET even if the
+  macro is clocked then).
+- RSE: the latched RE with a clock whose rising edge is delayed 0.77 ns: the column
+  reads' RE pin.
+So sk_colrd's CLK and RE pins and sk_wdrv's CLK pin carry these timed signals, not
+the plain clock and latched RE; the macro's own pins behave as above.
