@@ -11,8 +11,8 @@ file mkdir build
 set bad 0
 foreach c $configs {
     set log build/check-[file rootname [file tail $c]].log
-    set rc [catch {exec signoff run $c 2>@1 | tee $log >@stdout}]
-    set f [open $log]; set text [string trim [read $f]]; close $f
+    set rc [catch {exec signoff run $c |& tee $log >@stdout} msg]
+    if {[catch {set f [open $log]; set text [string trim [read $f]]; close $f}]} { set text "signoff did not run: $msg" }
     set last [lindex [split $text \n] end]
     if {$rc || ![regexp {^SIGNOFF (PASS|OPEN)} $last]} { set bad 1 }
     puts "check: $c: $last"

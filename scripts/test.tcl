@@ -25,8 +25,10 @@ if {[file exists signoff/pending]} {
     foreach line [split $text \n] { if {[string trim $line] ne "" && ![string match "#*" [string trim $line]]} { puts "  $line" } }
 }
 # signoff run on each configuration: one test a configuration
-set rc [catch {exec tclsh scripts/check.tcl 2>@1 | tee build/check.log >@stdout}]
-set f [open build/check.log]; set text [read $f]; close $f
+set rc [catch {exec tclsh scripts/check.tcl |& tee build/check.log >@stdout} msg]
+if {[catch {set f [open build/check.log]; set text [read $f]; close $f}]} {
+    puts "test: the check did not run: $msg"; set text ""
+}
 set n 0
 foreach {line verdict} [regexp -all -line -inline {^check: .*: (.*)$} $text] {
     incr n
