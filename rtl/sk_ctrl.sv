@@ -83,7 +83,8 @@ module sk_ctrl #(
         ST_DESC,    // step: header off, cap in, bleed on at code c
         ST_SETTLE,  // step: bleed off
         ST_DWELL,   // step: retention at V(c)
-        ST_HDR,     // step: cap out, header on
+        ST_CAPOFF,  // step: cap out (break before the header makes)
+        ST_HDR,     // step: header on
         ST_PCH,     // step: RET off, one precharge cycle, read set up
         ST_RD,      // step: m_clk high, canary row read
         ST_TAKE,    // step: m_clk low, Q sampled on the falling edge
@@ -94,7 +95,8 @@ module sk_ctrl #(
         SL_DESC,    // sleep: descent to cal_code
         SL_SETTLE,  // sleep: bleed off
         SL_HOLD,    // sleep: hold until wake
-        WK_HDR,     // wake: cap out, header on
+        WK_CAPOFF,  // wake: cap out
+        WK_HDR,     // wake: header on
         WK_RDY      // wake: RET off, ready after WAKE_N
     } state_t;
 
@@ -167,9 +169,13 @@ module sk_ctrl #(
             ST_SETTLE: if (cnt == SETTLE_N - 1) begin
                 st <= ST_DWELL; cnt <= '0;
             end else cnt <= cnt + 1'b1;
+            // The cap is switched out one cycle before the header turns on, so the
+            // header never charges the rail cap through the closing CAP_EN switch
+            // (docs/notes/ctrl-break-before-make.md).
             ST_DWELL: if (cnt == DWELL_N - 1) begin
-                st <= ST_HDR; cnt <= '0; m_cap_en <= 1'b0; m_hdr_en <= 1'b1;
+                st <= ST_CAPOFF; cnt <= '0; m_cap_en <= 1'b0;
             end else cnt <= cnt + 1'b1;
+            ST_CAPOFF: begin st <= ST_HDR; m_hdr_en <= 1'b1; end
             ST_HDR: if (cnt == HDR_N - 1) begin
                 st <= ST_PCH; cnt <= '0;
                 m_ret <= 1'b0; m_csel <= 1'b1; m_re <= 1'b1; m_we <= 1'b0;
@@ -218,18 +224,19 @@ module sk_ctrl #(
                 st <= ACT; ready <= 1'b1;
             end
             SL_DESC: if (wake) begin
-                st <= WK_HDR; cnt <= '0; m_bleed_en <= 1'b0; m_cap_en <= 1'b0; m_hdr_en <= 1'b1;
+                st <= WK_CAPOFF; cnt <= '0; m_bleed_en <= 1'b0; m_cap_en <= 1'b0;
             end else if (cnt == DESC_N - 1) begin
                 st <= SL_SETTLE; cnt <= '0; m_bleed_en <= 1'b0;
             end else cnt <= cnt + 1'b1;
             SL_SETTLE: if (wake) begin
-                st <= WK_HDR; cnt <= '0; m_cap_en <= 1'b0; m_hdr_en <= 1'b1;
+                st <= WK_CAPOFF; cnt <= '0; m_cap_en <= 1'b0;
             end else if (cnt == SETTLE_N - 1) begin
                 st <= SL_HOLD; cnt <= '0;
             end else cnt <= cnt + 1'b1;
             SL_HOLD: if (wake) begin
-                st <= WK_HDR; cnt <= '0; m_cap_en <= 1'b0; m_hdr_en <= 1'b1;
+                st <= WK_CAPOFF; cnt <= '0; m_cap_en <= 1'b0;
             end
+            WK_CAPOFF: begin st <= WK_HDR; m_hdr_en <= 1'b1; end
             WK_HDR: if (cnt == HDR_N - 1) begin
                 st <= WK_RDY; cnt <= '0; m_ret <= 1'b0;
             end else cnt <= cnt + 1'b1;

@@ -309,9 +309,11 @@ set ok = 1
 set drvmax = -1
 
 * ---- array, all 1 then all 0: static downward sweep ----
-* 2.5 mV steps, 0.5 V down to 0.2 V in one sweep, then in 50 mV segments, stopping after
-* the first segment in which a cell has lost its state: every later fold costs gmin
-* stepping, and only the first loss is the figure. Each segment starts from the written
+* 2.5 mV steps, 0.5 V down to 0.2 V in one sweep, and no lower: 0.2 V lies below the
+* calibration's code range (0.25-0.70 V), and below it every fold costs gmin stepping
+* (minutes a sample, too long for ten samples at five corners). A cell that holds its
+* state down to 0.2 V prints no array_drv_mv, so the canary_margin row is not met there
+* and says so (docs/notes/array-canary-margin.md). Each segment starts from the written
 * state (.nodeset). A point that does not converge (a fold at a cold corner) ends its
 * segment; that point is taken as the loss.
 foreach pat 1 0
@@ -320,7 +322,7 @@ foreach pat 1 0
     reset
   end
   set found = 0
-  foreach top 0.5 0.2 0.15 0.1 0.05
+  foreach top 0.5
     if $found = 0
       let b = $top - 0.0475
       let npx = 20
@@ -396,7 +398,7 @@ alterparam pq=0
 alterparam pc=0.6
 reset
 set ctdc = -1
-foreach top 0.5 0.2 0.15 0.1 0.05
+foreach top 0.5
   if $ctdc < 0
     let b = $top - 0.0475
     let npx = 20

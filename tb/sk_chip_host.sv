@@ -62,7 +62,7 @@ module sk_chip_host (
 
     // Calibration steps, as the logic runs them.
     always @(negedge u_ctrl.m_cap_en)
-        if (rst_n && !cal_done && u_ctrl.st == u_ctrl.ST_HDR)
+        if (rst_n && !cal_done && u_ctrl.st == u_ctrl.ST_CAPOFF)
             $display("CHIPLOG dwell_end t=%0.3f code=%0d", $realtime, u_ctrl.c);
     always @(posedge clk)
         if (rst_n && u_ctrl.st == u_ctrl.ST_CHK)

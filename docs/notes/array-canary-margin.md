@@ -76,3 +76,12 @@ voltage at those corners.
 | 4 (kept) | NMOS 4/0.13, gate VSS (off) | 0.165 / 0.155 | 0.135 / none | 0.17 / 0.17 | 0.115 / none | 0.25 / 0.245 |
 "none": no flip in 2 us down to 30 mV (or more) below the static trip. "-": not run.
 Attempt 2 also draws about 0.15-0.25 uA a canary at 0.7 V, ff_hot.
+
+## The sweep's floor (CI time)
+The first CI run of drv spent over 14 minutes a sample in gmin stepping below 0.2 V
+(tt, sample 5, still running when stopped), which for 10 samples at five corners is
+beyond CI's time. The DC sweeps now stop at 0.2 V, below the code range
+(0.25-0.70 V). Since the array cells (about 105 mV at tt) and the canaries (0.115-0.25
+V static, by corner) hold their state below that, drv prints no array_drv_mv and the
+canary_margin row stands unmet, in signoff/pending: the cells retain too well for the
+code range, and the canary must trip inside it. That is the next design change.

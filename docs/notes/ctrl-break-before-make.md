@@ -1,0 +1,16 @@
+# Calibration logic: cap out before the header turns on
+
+What failed: the chip bench at tt stopped with "Timestep too small" at 51.16 us,
+the end of the code-6 dwell, where the logic opened CAP_EN and turned the header on
+in the same cycle (run of tb/chip.sp at tt, signoff sim, schematic; a 10 ns step
+limit and a 20 ns one both stopped there). Steps 15 to 7 had passed the same edge.
+
+Cause: not traced to a device. With both edges together, the header drives the rail
+from 0.43 V towards VDD while the CAP_EN transmission gate is still turning off, so
+the header charges the rail cap through it for that moment; the run stopped inside
+that edge.
+
+Fix: break before make. sk_ctrl switches the cap out one cycle before the header
+turns on at each step's end (ST_CAPOFF) and at wake (WK_CAPOFF); the architecture's
+sequence ("CAP_EN off, header on") already had them in that order. Whether this
+alone clears the stop is shown by the next chip run (README, results).
