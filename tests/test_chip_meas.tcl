@@ -74,4 +74,15 @@ set rc [catch {exec env SIGNOFF_DIR=$nowave SIGNOFF_VDD=1.2 tclsh [file join $ro
 check_eq "post: missing waveforms fail" $rc 1
 check_eq "post: missing waveforms print no figure" [regexp -line {^readback_errors = } $out2] 0
 
+# a figure that can't be made is left out and said, the others still printed
+set nostop [file join $tmp chip_nostop]
+file mkdir $nostop
+file copy -force [file join $case chip_wave.txt] $nostop
+set g [open [file join $nostop run.log] w]; puts $g [regsub -line {^CHIPLOG clock_stop .*$} $log {}]; close $g
+set rc [catch {exec env SIGNOFF_DIR=$nostop SIGNOFF_VDD=1.2 tclsh [file join $root tb chip_post.tcl]} out3]
+check_eq "post: no clock stop still exits 0" $rc 0
+check_eq "post: no clock stop prints no iret_na" [regexp -line {^iret_na = } $out3] 0
+check_eq "post: no clock stop says why" [regexp -line {^chip_post: no iret_na, sleep_rail_mv: no clock_stop line$} $out3] 1
+check_eq "post: no clock stop keeps readback_errors" [regexp -line -inline {^readback_errors = .*$} $out3] {{readback_errors = 1}}
+
 finish

@@ -32,7 +32,41 @@ retention current at that rail: at most 150 nA at ff, 85 C.
 
 ## Results
 
-RESULTS_TABLE
+Figures of this state, all on the schematic (leaf netlists from xschem, with the
+models' own junction areas and estimated wire loads; nothing is drawn or extracted
+yet). "CI run" is `signoff run signoff/sweepkeep.toml` in a clean clone
+(`bash .ci/run`) in this session; "design run" is `signoff sim signoff/sweepkeep.toml
+BENCH --corner C` during the design. Rows marked extracted in the specification are
+judged on the schematic until the core is drawn. Every open row is in
+signoff/pending with its reason.
+
+| # | row | limit | figure | corner | netlist | run |
+|---|---|---|---|---|---|---|
+| 1 | function_typ: calibration, 16-word write, 5 us hold, read back | 0 bit errors | not measured yet (the tt run takes about an hour of one core) | tt | schematic | chip, CI run (not finished when this was written) |
+| 1 | function, every corner | 0 bit errors | not met: 'Timestep too small' at 1.92 us (ss_cold), 0.24 us (sf_cold, fs_hot) | all five | schematic | chip, CI run |
+| 2 | canary_margin: canary trip above the highest array retention voltage, 10 samples | >= 40 mV | not measured: cells and canaries hold below drv's 0.2 V floor | all five | schematic | drv, CI run |
+| 3 | retention_current at the calibrated rail | <= 150 nA | not measured yet | ff_hot | schematic (extracted wanted) | chip, CI run (not finished) |
+| - | retention_current_stretch | <= 80 nA | not measured yet | ff_hot | schematic | chip |
+| 4 | read_access, clock edge to Q | <= 5 ns | 1.83 ns (1.11 at tt, 1.46 at sf_cold) | ss_cold | schematic (extracted wanted) | read, design run |
+| 5 | wake_to_read | <= 150 ns | not measured: the ss_cold chip run stops at 1.92 us | ss_cold | schematic | chip, CI run |
+| 6 | read_energy per 16-bit word | <= 2 pJ | 1.33 pJ (1.05 at ss_cold) | tt | schematic (extracted wanted) | read, design run |
+| 7 | regulator_current in retention, string included | <= 1000 nA | 656.5 nA | tt | schematic | reg, CI run |
+| - | loop_stability, phase margin | >= 45 deg | not measured (loop bench not written) | all | - | - |
+| - | dead_rail_startup, rail error | <= 15 mV | not measured (deadrail bench not written) | all | - | - |
+| - | model_agreement | <= 1 code | not measured (model not written) | all | - | - |
+| - | logic_bench, logic_reset | 0 | not measured (rtl bench not written) | - | - | - |
+| - | flow_violations, flow setup and hold slack | 0, >= 0 ns | not measured (flow script not written) | - | - | - |
+| - | core_area (stretch) | reported | not drawn | - | - | - |
+
+Chip bench cost (R9): 100 us simulated with a 20 ns step limit; about 1.7 simulated
+us a minute on one core at tt and ff_hot (CI run, eight runs sharing eight cores), so
+about an hour a corner, three times the 20-minute aim; an earlier tt design run took
+13,414 timepoints and 1,360 s for its first 51 us. The macro has 4,222 transistors,
+of which the array is 3,280 (stacked 12-transistor cells), against the 2,500 the
+budget assumed.
+
+Only `signoff run` ending in SIGNOFF PASS is a sign-off; this state ends in SIGNOFF
+OPEN at best, with the rows above in signoff/pending.
 
 ## Set-up and use
 
