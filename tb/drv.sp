@@ -10,10 +10,9 @@
 *                  voltage, restore to VDD (300 ns ramp: with mismatch a 2-100 ns ramp
 *                  stops on 'timestep too small'), read the canaries' state 170 ns later;
 *                  the trip is the highest step at which any of the 16 canaries no longer
-*                  holds 1. The steps start two steps above the canaries' static trip
-*                  (from a DC sweep in the same run; 20 mV higher again while the first
-*                  step flips, at most three times) and go down 5 mV a step, at most
-*                  twelve steps in all.
+*                  holds 1. The steps start two steps above the
+*                  canaries' static trip, from a DC sweep in the same run, and go down to
+*                  30 mV below it.
 *   margin_mv      canary_trip_mv - array_drv_mv
 *   cell_leak_na   rail current at array_drv + 150 mV over 272 cells (canaries at 0)
 * A cell has lost its state where its stored difference (Q-QB for a 1) has fallen below
@@ -323,7 +322,7 @@ foreach pat 1 0
     reset
   end
   set found = 0
-  foreach top 0.5 0.2 0.15 0.1 0.05
+  foreach top 0.5
     if $found = 0
       let b = $top - 0.0475
       let npx = 20
@@ -399,7 +398,7 @@ alterparam pq=0
 alterparam pc=0.6
 reset
 set ctdc = -1
-foreach top 0.5 0.2 0.15 0.1 0.05
+foreach top 0.5
   if $ctdc < 0
     let b = $top - 0.0475
     let npx = 20
@@ -460,8 +459,7 @@ if $ctdc > 0
   let vk = ceil($ctdc/0.005 - 0.001)*0.005 + 0.010
   set vk = "$&vk"
   set first = 1
-  set nraise = 0
-  repeat 12
+  repeat 9
     alter @vrl[pulse] = [ $vddv $vk 30n 100n 300n 2u 10u ]
     tran 10n 2.6u
     let tend = time[length(time)-1]
@@ -494,28 +492,18 @@ if $ctdc > 0
     end
     if nflip > 0
       if $first = 1
-        * flipped at the first step (the restore can flip a canary whose 1 is degraded
-        * but still static): start 20 mV higher, at most three times
-        let nr = $nraise + 1
-        set nraise = "$&nr"
-        if $nraise > 3
-          set ok = 0
-          echo "drv: canaries flipped at the first step"
-          break
-        end
-        let vk = $vk + 0.020
-        set vk = "$&vk"
-        destroy all
+        * flipped at the first step: the steps did not start above the trip
+        set ok = 0
+        echo "drv: canaries flipped at the first step"
       else
         set ctrip = $vk
-        break
       end
-    else
-      set first = 0
-      let vk = $vk - 0.005
-      set vk = "$&vk"
-      destroy all
+      break
     end
+    set first = 0
+    let vk = $vk - 0.005
+    set vk = "$&vk"
+    destroy all
   end
 end
 if $ctrip < 0
