@@ -47,9 +47,9 @@ signoff/pending with its reason.
 | 2 | canary_margin: canary trip above the highest array retention voltage, 10 samples | >= 40 mV | not measured: cells and canaries hold below drv's 0.2 V floor | all five | schematic | drv, CI run |
 | 3 | retention_current at the calibrated rail | <= 150 nA | not measured yet | ff_hot | schematic (extracted wanted) | chip, CI run (not finished) |
 | - | retention_current_stretch | <= 80 nA | not measured yet | ff_hot | schematic | chip |
-| 4 | read_access, clock edge to Q | <= 5 ns | 1.83 ns (1.11 at tt, 1.46 at sf_cold) | ss_cold | schematic (extracted wanted) | read, design run |
+| 4 | read_access, clock edge to Q | <= 5 ns | 1.83 ns (1.11 at tt; 1.46 at sf_cold in a design run) | ss_cold | schematic (extracted wanted) | read, CI run |
 | 5 | wake_to_read | <= 150 ns | not measured: the ss_cold chip run stops at 1.92 us | ss_cold | schematic | chip, CI run |
-| 6 | read_energy per 16-bit word | <= 2 pJ | 1.33 pJ (1.05 at ss_cold) | tt | schematic (extracted wanted) | read, design run |
+| 6 | read_energy per 16-bit word | <= 2 pJ | 1.33 pJ (1.05 at ss_cold) | tt | schematic (extracted wanted) | read, CI run |
 | 7 | regulator_current in retention, string included | <= 1000 nA | 656.5 nA | tt | schematic | reg, CI run |
 | - | loop_stability, phase margin | >= 45 deg | not measured (loop bench not written) | all | - | - |
 | - | dead_rail_startup, rail error | <= 15 mV | not measured (deadrail bench not written) | all | - | - |
