@@ -42,7 +42,7 @@ signoff/pending with its reason.
 
 | # | row | limit | figure | corner | netlist | run |
 |---|---|---|---|---|---|---|
-| 1 | function_typ: calibration, 16-word write, 5 us hold, read back | 0 bit errors | not measured yet (the tt run takes about an hour of one core) | tt | schematic | chip, CI run (not finished when this was written) |
+| 1 | function_typ: calibration, 16-word write, 5 us hold, read back | 0 bit errors | not measured: the calibration completed (cal_under, cal_code 1, at 76.6 us) and the run then stalled at the first user write | tt | schematic | chip, CI run |
 | 1 | function, every corner | 0 bit errors | not met: 'Timestep too small' at 1.92 us (ss_cold), 0.24 us (sf_cold, fs_hot) | all five | schematic | chip, CI run |
 | 2 | canary_margin: canary trip above the highest array retention voltage, 10 samples | >= 40 mV | not measured: cells and canaries hold below drv's 0.2 V floor | all five | schematic | drv, CI run |
 | 3 | retention_current at the calibrated rail | <= 150 nA | not measured yet | ff_hot | schematic (extracted wanted) | chip, CI run (not finished) |

@@ -34,10 +34,9 @@ Block: sk_cell8t, sk_canary8t, sk_array; bench tb/drv.sp.
    values follow a parameter set to VDD for the transient.
 6. With mismatch, a restore ramp of 2, 30 or 100 ns stops on 'timestep too small' at about
    0.4 V on the rising rail (trap, gear, maxord 1, reltol 1e-3, no abstol: all the same);
-   300 ns runs through. The bench restores in 300 ns (the header does it in about 30 ns);
-   nominal runs with a 30 ns restore gave the same trips at tt and ff_hot (145 and 170 mV)
-   as the single-canary study; the effect of the slower restore under mismatch was not
-   measured separately.
+   300 ns runs through. The bench restores in 300 ns (the header does it in about 30 ns).
+   Nominal runs with a 30 ns restore gave canary trips of 145 mV at tt and 170 mV at
+   ff_hot (single-canary study: 155 and 170 mV).
 7. The first cut of the canary had a PMOS leaker (0.6/0.5, source Q, gate VSS): at 1.2 V
    it held Q at 0.73 V, a fight of several uA per canary at VDD and of P1's on-current at
    every retention rail. Replaced (below).
@@ -85,3 +84,36 @@ beyond CI's time. The DC sweeps now stop at 0.2 V, below the code range
 V static, by corner) hold their state below that, drv prints no array_drv_mv and the
 canary_margin row stands unmet, in signoff/pending: the cells retain too well for the
 code range, and the canary must trip inside it. That is the next design change.
+
+## The restore decides the canary at tt (measured after the floor was set)
+- Mismatch, tt, seed 1, 300 ns restore: canary static trip 172.5 mV, and no canary flipped
+  in 2 us at any step from 185 down to 145 mV. The 4 um leaker pulls Q only partly down in
+  the dwell; a slow restore brings it back to 1.
+- With a fast restore (a 1 ns source step through 3 kohm into the rail, a few ns on the
+  rail, as the header) the restore itself flips a canary whose 1 is degraded but static:
+  single canary, tt: 175 mV against a static trip of 165 mV; ff_hot 180 against 170; in
+  the array at tt, seed 2, all 16 flipped at the first step (185 mV, static 175 mV). Cause:
+  the leaker's 4 um drain junction loads Q, so on a fast rising rail QB rises first. This
+  RC restore also runs through with mismatch, where ramps of 2-100 ns do not.
+- A narrow, long leaker of the same leakage (0.3/1: the reverse short-channel effect gives
+  about 20 times the off current per width of L=0.13) has a twentieth of the junction: it
+  does not flip at the restore (ff_hot 175 mV = static), but at tt it does not flip within
+  2 us either.
+So at tt too the canary's flip in the dwell is too slow near 0.15-0.17 V; what the bench
+reads depends on the restore edge. The canary has to trip higher, inside the code range,
+where its currents are larger (see the floor above).
+
+## Cost of the sweep below 0.2 V
+tt, seed 5: the DC sweep below 0.2 V ran for more than 12 minutes even in 20 mV segments,
+and again for 10 minutes with gmin stepping, source stepping and the transient operating
+point switched off (optran 1 0 0): Newton itself, at itl2=500, on a hard fold. The floor
+at 0.2 V stands for CI. Not tried: a low itl2 with stepping off, taking a point that does
+not converge as the loss.
+
+## Bit cell checks (private single-cell deck, one sk_cell8t and one sk_canary8t)
+Write 0, 1, 0 at 1.08 V: sf_cold and ss_cold both cells written (Q 0.1 mV / 1.078 V),
+WWL 50 % to Q 50 %: 0.28-0.32 ns for a 1, 0.11 ns for a 0. Read at ss_cold: a 22 fF RBL
+precharged to 1.08 V falls 300 mV 0.28 ns after RWL's 50 % point (tt 0.16 ns).
+Cell leakage at ff_hot, nominal, at array_drv + 150 mV = 0.22 V, canaries holding 0:
+0.30 nA a cell (82 nA for 272). A canary holding 1 adds its leaker, about 3 nA at
+ff_hot (estimated from the device, not simulated in the array).

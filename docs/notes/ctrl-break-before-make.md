@@ -14,3 +14,8 @@ Fix: break before make. sk_ctrl switches the cap out one cycle before the header
 turns on at each step's end (ST_CAPOFF) and at wake (WK_CAPOFF); the architecture's
 sequence ("CAP_EN off, header on") already had them in that order. Whether this
 alone clears the stop is shown by the next chip run (README, results).
+
+Result: in the clean-clone CI run the tt and ff_hot chip runs passed every step's
+end (16 steps down to code 0, cal_under, canary word ffff at each step), so the
+break-before-make change cleared that stop. Both runs then stalled at the first
+user write after calibration (76.6 us); that stall is open (signoff/pending).
