@@ -30,7 +30,8 @@ if {[catch {set f [open build/check.log]; set text [read $f]; close $f}]} {
     puts "test: the check did not run: $msg"; set text ""
 }
 set n 0
-foreach {line verdict} [regexp -all -line -inline {^check: .*: (.*)$} $text] {
+# 'check: CONFIG: VERDICT', CONFIG a path with no blank; the verdict itself holds colons
+foreach {line cfg verdict} [regexp -all -line -inline {^check: (\S+): (.*)$} $text] {
     incr n
     if {[regexp {^SIGNOFF (PASS|OPEN)} $verdict]} { incr passed } else { incr failed }
 }
