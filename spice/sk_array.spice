@@ -2,7 +2,8 @@
 * canary row (row 16) of sk_canary8t on shared columns. Every cell is its own instance
 * (no m=), so each draws its own mismatch.
 * Ports (docs/interfaces.md): WWL16..WWL0 RWL16..RWL0 WBL15..WBL0 WBLB15..WBLB0
-* RBL15..RBL0 VRAIL VSS.
+* RBL15..RBL0 VRAIL VSS LKB. LKB is the gate bias of the canaries' current sinks (from
+* sk_lkbias); it reaches the canary row only.
 *
 * Estimated wire loads until the core is drawn, per row pitch (sk_rowwire), from an
 * assumed cell of 3.6 um (along the word lines) x 2.4 um (along the bitlines):
@@ -103,24 +104,25 @@ XW WWL RWL WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL
 .subckt sk_canrow WWL RWL WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3
 + WBL2 WBL1 WBL0 WBLB15 WBLB14 WBLB13 WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3
 + WBLB2 WBLB1 WBLB0 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1
-+ RBL0 VRAIL VSS
-* the canary row: 16 canary cells, written to 1
-XC15 WWL RWL WBL15 WBLB15 RBL15 VRAIL VSS sk_canary8t
-XC14 WWL RWL WBL14 WBLB14 RBL14 VRAIL VSS sk_canary8t
-XC13 WWL RWL WBL13 WBLB13 RBL13 VRAIL VSS sk_canary8t
-XC12 WWL RWL WBL12 WBLB12 RBL12 VRAIL VSS sk_canary8t
-XC11 WWL RWL WBL11 WBLB11 RBL11 VRAIL VSS sk_canary8t
-XC10 WWL RWL WBL10 WBLB10 RBL10 VRAIL VSS sk_canary8t
-XC9 WWL RWL WBL9 WBLB9 RBL9 VRAIL VSS sk_canary8t
-XC8 WWL RWL WBL8 WBLB8 RBL8 VRAIL VSS sk_canary8t
-XC7 WWL RWL WBL7 WBLB7 RBL7 VRAIL VSS sk_canary8t
-XC6 WWL RWL WBL6 WBLB6 RBL6 VRAIL VSS sk_canary8t
-XC5 WWL RWL WBL5 WBLB5 RBL5 VRAIL VSS sk_canary8t
-XC4 WWL RWL WBL4 WBLB4 RBL4 VRAIL VSS sk_canary8t
-XC3 WWL RWL WBL3 WBLB3 RBL3 VRAIL VSS sk_canary8t
-XC2 WWL RWL WBL2 WBLB2 RBL2 VRAIL VSS sk_canary8t
-XC1 WWL RWL WBL1 WBLB1 RBL1 VRAIL VSS sk_canary8t
-XC0 WWL RWL WBL0 WBLB0 RBL0 VRAIL VSS sk_canary8t
++ RBL0 VRAIL VSS LKB
+* the canary row: 16 canary cells, written to 1; LKB biases their sinks
+CLKB LKB VSS 11.5f ; 57.6 um Metal2 along the row at 0.2 fF/um (the sinks' gates are in the cells' models)
+XC15 WWL RWL WBL15 WBLB15 RBL15 VRAIL VSS LKB sk_canary8t
+XC14 WWL RWL WBL14 WBLB14 RBL14 VRAIL VSS LKB sk_canary8t
+XC13 WWL RWL WBL13 WBLB13 RBL13 VRAIL VSS LKB sk_canary8t
+XC12 WWL RWL WBL12 WBLB12 RBL12 VRAIL VSS LKB sk_canary8t
+XC11 WWL RWL WBL11 WBLB11 RBL11 VRAIL VSS LKB sk_canary8t
+XC10 WWL RWL WBL10 WBLB10 RBL10 VRAIL VSS LKB sk_canary8t
+XC9 WWL RWL WBL9 WBLB9 RBL9 VRAIL VSS LKB sk_canary8t
+XC8 WWL RWL WBL8 WBLB8 RBL8 VRAIL VSS LKB sk_canary8t
+XC7 WWL RWL WBL7 WBLB7 RBL7 VRAIL VSS LKB sk_canary8t
+XC6 WWL RWL WBL6 WBLB6 RBL6 VRAIL VSS LKB sk_canary8t
+XC5 WWL RWL WBL5 WBLB5 RBL5 VRAIL VSS LKB sk_canary8t
+XC4 WWL RWL WBL4 WBLB4 RBL4 VRAIL VSS LKB sk_canary8t
+XC3 WWL RWL WBL3 WBLB3 RBL3 VRAIL VSS LKB sk_canary8t
+XC2 WWL RWL WBL2 WBLB2 RBL2 VRAIL VSS LKB sk_canary8t
+XC1 WWL RWL WBL1 WBLB1 RBL1 VRAIL VSS LKB sk_canary8t
+XC0 WWL RWL WBL0 WBLB0 RBL0 VRAIL VSS LKB sk_canary8t
 XW WWL RWL WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3 WBL2 WBL1 WBL0
 + WBLB15 WBLB14 WBLB13 WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3 WBLB2 WBLB1
 + WBLB0 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 VRAIL
@@ -132,10 +134,11 @@ XW WWL RWL WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL
 + RWL0 WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3 WBL2 WBL1 WBL0 WBLB15
 + WBLB14 WBLB13 WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3 WBLB2 WBLB1 WBLB0
 + RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 VRAIL VSS
++ LKB
 XR16 WWL16 RWL16 WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3 WBL2 WBL1
 + WBL0 WBLB15 WBLB14 WBLB13 WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3 WBLB2
 + WBLB1 WBLB0 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0
-+ VRAIL VSS sk_canrow
++ VRAIL VSS LKB sk_canrow
 XR15 WWL15 RWL15 WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3 WBL2 WBL1
 + WBL0 WBLB15 WBLB14 WBLB13 WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3 WBLB2
 + WBLB1 WBLB0 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0

@@ -120,7 +120,7 @@ XARR WWL16 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL
 + WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3 WBL2 WBL1 WBL0
 + WBLB15 WBLB14 WBLB13 WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3 WBLB2 WBLB1 WBLB0
 + RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0
-+ VARR VSS sk_array
++ VARR VSS LKB sk_array
 
 * --- write drivers (clocked by LCLK) ------------------------------------------------------
 XWD15 D15L WEL LCLK RET WBL15 WBLB15 VDD VSS sk_wdrv
@@ -210,5 +210,5 @@ CWR0 RBL0 VSS 1f ; 5 um Metal3
 
 * --- rail: header and regulator on VRAIL --------------------------------------------------
 XHDR HDR_EN VRAIL VDD VSS sk_header
-XREG VREF CODE3 CODE2 CODE1 CODE0 REG_EN BLEED_EN CAP_EN VRAIL VDD VSS sk_regulator
+XREG VREF CODE3 CODE2 CODE1 CODE0 REG_EN BLEED_EN CAP_EN VRAIL LKB VDD VSS sk_regulator
 .ends sk_macro

@@ -1,6 +1,8 @@
 * sk_regulator: retention regulator of sweep-keep (hand-written level above the leaves
 * sk_bias, sk_ota5t, sk_rstring and sk_bleed, which signoff supplies by name).
-* Ports (docs/interfaces.md): VREF CODE3 CODE2 CODE1 CODE0 REG_EN BLEED_EN CAP_EN VRAIL VDD VSS.
+* Ports (docs/interfaces.md): VREF CODE3 CODE2 CODE1 CODE0 REG_EN BLEED_EN CAP_EN VRAIL LKB VDD VSS.
+* LKB: gate bias of the canaries' current sinks, made by sk_lkbias from the bias PMOS unit
+* (IBP), held at VSS while REG_EN is low.
 *
 * Loop: the 5T OTA compares the string tap with VREF (0.25 V) and drives the gate G of a
 * PMOS pass from VDD to VRAIL, so VRAIL = 0.25 V + 30 mV x CODE. The pass has three parts:
@@ -29,8 +31,9 @@
 * are off, and MPGU pulls G to VDD: the pass is fully off.
 * The string stays on the rail whatever REG_EN is (4.1 Mohm: 0.3 uA with the header on).
 
-.subckt sk_regulator VREF CODE3 CODE2 CODE1 CODE0 REG_EN BLEED_EN CAP_EN VRAIL VDD VSS
+.subckt sk_regulator VREF CODE3 CODE2 CODE1 CODE0 REG_EN BLEED_EN CAP_EN VRAIL LKB VDD VSS
 XBIAS REG_EN IBP IBN VDD VSS sk_bias
+XLKB REG_EN IBP LKB VDD VSS sk_lkbias
 XOTA TAP VREF G IBP VDD VSS sk_ota5t
 XSTR VRAIL CODE3 CODE2 CODE1 CODE0 TAP VDD VSS sk_rstring
 XBLD VRAIL BLEED_EN IBN VSS sk_bleed

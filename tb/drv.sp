@@ -1,19 +1,29 @@
 * drv: retention of sk_array with every word line low and the write and read bitlines
-* parked at 0 V through a source resistance, as under RET.
+* parked at 0 V through a source resistance, as under RET. The canaries' sinks are biased
+* from a copy of the regulator's bias path (sk_bias and sk_lkbias, REG_EN high).
 *   array_drv_mv   highest rail at which any of the 256 array cells has lost its state:
 *                  a static downward DC sweep of the rail (continuation from the written
 *                  state given by .nodeset), once storing all 0 and once all 1; the canary
-*                  row holds 0 in both, so it cannot disturb the array's sweep; 0.5 V down
-*                  in 2.5 mV steps, stopping after the first loss
+*                  row holds 0 in both (its sinks then carry no current), so it cannot
+*                  disturb the array's sweep; 0.5 V down to the floor (0.2025 V) in 2.5 mV
+*                  steps. Where every cell holds its state down to the floor, the floor is
+*                  printed: an upper bound of the array's retention voltage (and
+*                  array_drv_at_floor = 1), so that margin_mv is then a lower bound
 *   canary_trip_mv the calibration's own step, dwell and restore, in 5 mV steps: all rows
 *                  written to 1 at VDD, rail descent (100 ns ramp), 2 us at the step
-*                  voltage, restore to VDD (300 ns ramp: with mismatch a 2-100 ns ramp
-*                  stops on 'timestep too small'), read the canaries' state 170 ns later;
-*                  the trip is the highest step at which any of the 16 canaries no longer
-*                  holds 1. The steps start two steps above the
-*                  canaries' static trip, from a DC sweep in the same run, and go down to
-*                  30 mV below it.
+*                  voltage (the controller's settle and dwell), restore to VDD (300 ns
+*                  ramp: with mismatch a 2-100 ns ramp stops on 'timestep too small'), read
+*                  the canaries' state 170 ns later; the trip is the highest step at which
+*                  any of the 16 canaries no longer holds 1. The steps start two steps
+*                  above the canaries' static trip, from a DC sweep in the same run (0.7 V
+*                  down, stopping after the first canary's fold), and go down to 40 mV
+*                  below it.
 *   margin_mv      canary_trip_mv - array_drv_mv
+*   canary_flip_ns one code (30 mV) below canary_trip_mv: time from the rail's arrival at
+*                  the step to the first canary whose Q falls below its QB (the controller
+*                  reads the word once the dwell ends; the aim is a third of the 1 us dwell)
+*   canary_flips_333ns  how many of the 16 canaries have flipped by 333 ns in that run
+*   lkbias_na      supply current of the sk_lkbias copy (its replicas), operating point
 *   cell_leak_na   rail current at array_drv + 150 mV over 272 cells (canaries at 0)
 * A cell has lost its state where its stored difference (Q-QB for a 1) has fallen below
 * 20 % of the rail: flipped, or faded towards the metastable point.
@@ -122,7 +132,18 @@ xa WWL16 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 
 + RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WBL15 WBL14
 + WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3 WBL2 WBL1 WBL0 WBLB15 WBLB14 WBLB13
 + WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3 WBLB2 WBLB1 WBLB0 RBL15 RBL14 RBL13
-+ RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 VRAIL 0 sk_array
++ RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 VRAIL 0 LKB sk_array
+
+* the canaries' sink bias: a copy of the regulator's bias (sk_bias) and sk_lkbias, enabled;
+* vlkb measures sk_lkbias's supply current
+xbias vdd ibp ibn vdd 0 sk_bias
+vlkb vdd vdlk 0
+xlkb vdd ibp LKB vdlk 0 sk_lkbias
+* the bias's own operating point, found once and then given to every later analysis, so
+* that Newton starts there and no gmin stepping scrambles the cells' written state
+.param pnb=0.45 prt=0.25 pibn=0.25 pibp={vdd-0.35} plkb=0.15
+.nodeset v(xbias.nb)={pnb} v(xbias.rt)={prt} v(ibn)={pibn} v(ibp)={pibp} v(lkb)={plkb}
++ v(xbias.su)=0 v(xbias.s1)={vdd} v(xbias.enb)=0 v(xlkb.enb)=0
 
 * the written state at the top of each DC sweep (pt = 0.6 V; VDD for the transient): Q of
 * every array cell at pq and QB at pt - pq, likewise the canaries with pc (both nodes given:
@@ -307,6 +328,32 @@ set num_threads=1
 optran 1 1 1 10n 100n 0
 set ok = 1
 set drvmax = -1
+set drvfloor = 0
+
+* ---- the bias copy's operating point, and sk_lkbias's supply current ----
+op
+let x1 = v(xbias.nb)
+let x2 = v(xbias.rt)
+let x3 = v(ibn)
+let x4 = v(ibp)
+let x5 = v(lkb)
+let vd = v(vdd)
+set vddv = "$&vd"
+let ilkb = i(vlkb)*1e9
+let lkbmv = v(lkb)*1000
+set lkbias = "$&ilkb"
+echo "drv: LKB $&lkbmv mV, sk_lkbias $&ilkb nA, V_SG(IBP) $&vd - $&x4 V"
+if x2 < 0.1
+  set ok = 0
+  echo "drv: the bias copy did not start (RT below 0.1 V)"
+end
+alterparam pnb = $&x1
+alterparam prt = $&x2
+alterparam pibn = $&x3
+alterparam pibp = $&x4
+alterparam plkb = $&x5
+reset
+destroy all
 
 * ---- array, all 1 then all 0: static downward sweep ----
 * 2.5 mV steps, 0.5 V down to 0.2 V in one sweep, and no lower: 0.2 V lies below the
@@ -356,16 +403,26 @@ foreach pat 1 0
       end
       let kf = floor(mean(m gt 0.2)*np + 0.5)
       let drvp = -1
+      let atfloor = 0
       if kf < np
         let drvp = vr[kf]
       else
         if np < npx
           let drvp = vr[np-1] - 0.0025
+        else
+          * every cell holds down to the floor: the floor bounds the retention voltage
+          let drvp = vr[np-1]
+          let atfloor = 1
         end
       end
       set ok = "$&okv"
       if drvp > 0
-        echo "drv: pattern $pat loses its first cell at $&drvp V"
+        if atfloor = 1
+          echo "drv: pattern $pat holds every cell down to the floor, $&drvp V"
+          set drvfloor = 1
+        else
+          echo "drv: pattern $pat loses its first cell at $&drvp V"
+        end
         if drvp > $drvmax
           set drvmax = "$&drvp"
         end
@@ -389,22 +446,27 @@ if $drvmax > 0
   let irl = -i(vrl)
   let il = irl[length(irl)-1]
   set ileak = "$&il"
-  let vd = v(vdd)[0]
-  set vddv = "$&vd"
 end
 
 * ---- canaries: static trip (DC), to place the transient steps ----
+* from 0.7 V, the top of the code range, to 0.5 V in one sweep, then in 25 mV segments
+* down to the floor, stopping after the first segment in which a canary loses its 1: each
+* fold below the first costs gmin stepping and a transient operating point (over 15
+* minutes a sample at ss_cold when the sweep ran through all 16 folds). Each segment
+* starts again from the written state (.nodeset); a segment that stops early is taken as a
+* loss at the point where it stopped.
 alterparam pq=0
-alterparam pc=0.6
+alterparam pt=0.7
+alterparam pc=0.7
 reset
 set ctdc = -1
-foreach top 0.5
+foreach top 0.7 0.5 0.475 0.45 0.425 0.4 0.375 0.35 0.325 0.3 0.275 0.25 0.225
   if $ctdc < 0
-    let b = $top - 0.0475
-    let npx = 20
-    if $top = 0.5
-      let b = 0.2025
-      let npx = 120
+    let b = $top - 0.0225
+    let npx = 10
+    if $top = 0.7
+      let b = 0.5025
+      let npx = 80
     end
     set bot = "$&b"
     dc vrl $top $bot -0.0025
@@ -418,7 +480,7 @@ foreach top 0.5
       let s = (v($nq) - v($nqb))/vr
       let m = (m + s - abs(m - s))/2
     end
-    if $top = 0.5
+    if $top = 0.7
       if m[0] < 0.5
         let okv = 0
         echo "drv: canaries not written at the top of the sweep"
@@ -448,7 +510,8 @@ end
 
 * ---- canaries: step, dwell and restore, in 5 mV steps ----
 * first step: the 5 mV grid point at or above the static trip, plus two steps; then down
-* to 30 mV below the static trip at most
+* to 40 mV below the static trip at most (the descent couples the canaries' 0 nodes a few
+* tens of mV below VSS, so the trip in the dwell lies below the static one)
 set ctrip = -1
 if $ctdc > 0
   * the transient starts from everything written to 1 at VDD
@@ -459,7 +522,7 @@ if $ctdc > 0
   let vk = ceil($ctdc/0.005 - 0.001)*0.005 + 0.010
   set vk = "$&vk"
   set first = 1
-  repeat 9
+  repeat 11
     alter @vrl[pulse] = [ $vddv $vk 30n 100n 300n 2u 10u ]
     tran 10n 2.6u
     let tend = time[length(time)-1]
@@ -511,6 +574,45 @@ if $ctrip < 0
   echo "drv: no canary flipped within the steps"
 end
 
+* ---- canaries: time to flip one code (30 mV) below the trip ----
+set tflip = -1
+set nfl = -1
+if $ctrip > 0
+  destroy all
+  let vk = $ctrip - 0.030
+  set vk = "$&vk"
+  alter @vrl[pulse] = [ $vddv $vk 30n 100n 300n 2u 10u ]
+  tran 5n 1.2u 0 5n
+  let tend = time[length(time)-1]
+  if tend > 1.19e-6
+    let tfirst = 1
+    let nf = 0
+    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      set nq = "xa.xr16.xc{$c}.q"
+      set nqb = "xa.xr16.xc{$c}.qb"
+      let neg = (v($nq) lt v($nqb)) * (time gt 1.3e-7)
+      let tc = time*neg + (1 - neg)
+      let tcm = vecmin(tc)
+      if tcm < tfirst
+        let tfirst = tcm
+      end
+      if tcm < 4.63e-7
+        let nf = nf + 1
+      end
+    end
+    set nfl = "$&nf"
+    if tfirst < 1
+      let tfl = (tfirst - 1.3e-7)*1e9
+      set tflip = "$&tfl"
+      echo "drv: step $vk V: first canary flips $&tfl ns after the rail arrives"
+    else
+      echo "drv: step $vk V: no canary flipped within 1.07 us"
+    end
+  else
+    echo "drv: the flip-time run stopped early"
+  end
+end
+
 if $ok = 1
   let a_mv = $drvmax*1000
   let c_mv = $ctrip*1000
@@ -518,6 +620,14 @@ if $ok = 1
   echo "array_drv_mv = $&a_mv"
   echo "canary_trip_mv = $&c_mv"
   echo "margin_mv = $&mg"
+  echo "array_drv_at_floor = $drvfloor"
+  if $tflip > 0
+    echo "canary_flip_ns = $tflip"
+  end
+  if $nfl >= 0
+    echo "canary_flips_333ns = $nfl"
+  end
+  echo "lkbias_na = $lkbias"
   if $ileak > 0
     let lk = $ileak/272*1e9
     echo "cell_leak_na = $&lk"

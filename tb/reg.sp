@@ -47,14 +47,16 @@ Rbl los bl 1k
 Ren ens en 1k
 
 * --- the regulator and its load -----------------------------------------------------------
-Xreg vref c3 c2 c1 c0 en bl cap vrail vdd 0 sk_regulator
+Xreg vref c3 c2 c1 c0 en bl cap vrail lkb_reg vdd 0 sk_regulator
 * array rail through its ammeter; all word lines and bitlines at 0 V through 100 ohm
 Vam vrail varr 0
 Vz zs 0 0
 Rz zs z 100
+* LKB (the canaries' sink bias) at VSS: the sinks off, as sk_lkbias holds it with REG_EN
+* low; a canary holding 1 then leaks through its sink as through an off device
 Xarr z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z
 + z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z
-+ z z z z z z z z z z z z z z varr 0 sk_array
++ z z z z z z z z z z z z z z varr 0 0 sk_array
 
 * --- copies for the tail, bias, bleed, string, floor and the pass window --------------------
 Vdb vdb 0 {vdd}

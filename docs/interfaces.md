@@ -22,8 +22,9 @@ code 0 is 0.25 V.
 ## Ports
 | block | ports |
 |---|---|
-| sk_cell8t, sk_canary8t | WWL RWL WBL WBLB RBL VRAIL VSS |
-| sk_array | WWL16..WWL0 RWL16..RWL0 WBL15..WBL0 WBLB15..WBLB0 RBL15..RBL0 VRAIL VSS |
+| sk_cell8t | WWL RWL WBL WBLB RBL VRAIL VSS |
+| sk_canary8t | WWL RWL WBL WBLB RBL VRAIL VSS LKB |
+| sk_array | WWL16..WWL0 RWL16..RWL0 WBL15..WBL0 WBLB15..WBLB0 RBL15..RBL0 VRAIL VSS LKB |
 | sk_latch | D CLK Q VDD VSS |
 | sk_rowdec | A3..A0 CSEL WE RE CLK RET WWL16..WWL0 RWL16..RWL0 VDD VSS |
 | sk_colrd | RBL CLK RE RET Q VDD VSS |
@@ -33,7 +34,8 @@ code 0 is 0.25 V.
 | sk_rstring | VRAIL CODE3..CODE0 TAP VDD VSS |
 | sk_bleed | VRAIL BLEED_EN IBN VSS |
 | sk_bias | REG_EN IBP IBN VDD VSS |
-| sk_regulator | VREF CODE3..CODE0 REG_EN BLEED_EN CAP_EN VRAIL VDD VSS |
+| sk_lkbias | REG_EN IBP LKB VDD VSS |
+| sk_regulator | VREF CODE3..CODE0 REG_EN BLEED_EN CAP_EN VRAIL LKB VDD VSS (LKB: the canary sinks' bias from its sk_lkbias, to sk_array in sk_macro) |
 | sk_macro | VDD VSS VREF CLK A3..A0 CSEL WE RE D15..D0 Q15..Q0 RET HDR_EN REG_EN BLEED_EN CAP_EN CODE3..CODE0 VRAIL VARR |
 
 Row 16 of the array is the canary row; CSEL high selects it (A is then ignored).
@@ -53,8 +55,11 @@ Row 16 of the array is the canary row; CSEL high selects it (A is then ignored).
 ## Cell polarity
 - The storage node Q takes WBL's value in a write. The read stack (gate QB,
   then gate RWL) pulls RBL low when the cell stores 0.
-- The canaries are written to 1 (all-ones canary word, 16'hFFFF): their leaker
-  pulls the node that stores 1, so a canary that fails reads back 0.
+- The canaries are written to 1 (all-ones canary word, 16'hFFFF): their current
+  sink (gate LKB, biased by sk_lkbias while REG_EN is high) pulls the node that
+  stores 1, so a canary that fails reads back 0. Holding 1 each canary draws its
+  sink current (16-57 nA by corner); holding 0 it draws none, so the canary row
+  is to be written to 0 before every sleep.
 
 ## Calibration logic timing (sk_ctrl)
 The logic runs from a 50 MHz clock (20 ns) and drives the macro's CLK only on

@@ -117,3 +117,7 @@ precharged to 1.08 V falls 300 mV 0.28 ns after RWL's 50 % point (tt 0.16 ns).
 Cell leakage at ff_hot, nominal, at array_drv + 150 mV = 0.22 V, canaries holding 0:
 0.30 nA a cell (82 nA for 272). A canary holding 1 adds its leaker, about 3 nA at
 ff_hot (estimated from the device, not simulated in the array).
+
+## Superseded
+The off leaker above was replaced by a biased current sink with a replica bias; see the
+note "Canary: a biased current sink in place of the off leaker".
