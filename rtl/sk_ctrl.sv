@@ -12,7 +12,9 @@
 // a read of the canary row. The first mismatch is the trip: trip_code = c,
 // cal_code = min(15, c + guard). No flip down to code 0: cal_under and
 // cal_code = max(0, guard - 1). A flip at code 15: cal_over, and sleep keeps the
-// header on (the rail stays at full supply).
+// header on (the rail stays at full supply). Either way the canary row is then
+// written to the complement of the canary word (its strong state, in which its
+// leakers draw nothing) before cal_done and ready rise.
 //
 // The macro is clocked only on accesses: m_clk is high for one cycle of clk per
 // access, with address, data and enables set up in the cycle before while m_clk is
@@ -72,7 +74,9 @@ module sk_ctrl #(
 );
     typedef enum logic [4:0] {
         IDLE,       // after reset, waiting for cal_en
+        PRE_COFF,   // pump: cap out, header off (break before the header makes)
         PRE_HDR,    // pump: header on, cap out
+        PRE_HOFF,   // pump: header off, cap out (break before the cap switch makes)
         PRE_SHR,    // pump: header off, cap in
         PRE_DESC,   // regulator at code 15, bleed on
         PRE_SETTLE, // bleed off
@@ -89,6 +93,8 @@ module sk_ctrl #(
         ST_RD,      // step: m_clk high, canary row read
         ST_TAKE,    // step: m_clk low, Q sampled on the falling edge
         ST_CHK,     // step: compare the canary word
+        PK_SET,     // park: canary row written to the complement of its weak state
+        PK_CLK,     // park: m_clk high
         ACT,        // active: user accesses
         ACC_CLK,    // user access: m_clk high
         ACC_TAKE,   // user access: m_clk low, Q sampled on the falling edge
@@ -131,20 +137,27 @@ module sk_ctrl #(
             if (sleep) sleep_pend <= 1'b1;
             q_take <= 1'b0;
             case (st)
+            // One switch at a time in the pump: the regulator's bias starts a cycle
+            // before the first header pulse, the header opens a cycle before the cap
+            // switch closes, and the cap switch opens a cycle before the header
+            // closes, as at each step's end and at wake (design note "Chip bench:
+            // NaN at a logic edge stops the non-typical corners").
             IDLE: if (cal_en) begin
-                st <= PRE_HDR; cnt <= '0; pump <= '0; c <= 4'd15;
+                st <= PRE_COFF; cnt <= '0; pump <= '0; c <= 4'd15;
                 m_reg_en <= 1'b1; m_code <= 4'd15; m_bleed_en <= 1'b0; m_cap_en <= 1'b0;
-                m_hdr_en <= 1'b1; m_ret <= 1'b1;
+                m_hdr_en <= 1'b0; m_ret <= 1'b1;
             end
+            PRE_COFF: begin st <= PRE_HDR; m_hdr_en <= 1'b1; end
             PRE_HDR: if (cnt == PUMP_ON_N - 1) begin
-                st <= PRE_SHR; cnt <= '0; m_hdr_en <= 1'b0; m_cap_en <= 1'b1;
+                st <= PRE_HOFF; cnt <= '0; m_hdr_en <= 1'b0;
             end else cnt <= cnt + 1'b1;
+            PRE_HOFF: begin st <= PRE_SHR; m_cap_en <= 1'b1; end
             PRE_SHR: if (cnt == PUMP_SHR_N - 1) begin
                 cnt <= '0; pump <= pump + 1'b1;
                 if (pump == PUMP_N - 1) begin
                     st <= PRE_DESC; m_bleed_en <= 1'b1;
                 end else begin
-                    st <= PRE_HDR; m_cap_en <= 1'b0; m_hdr_en <= 1'b1;
+                    st <= PRE_COFF; m_cap_en <= 1'b0;
                 end
             end else cnt <= cnt + 1'b1;
             PRE_DESC: if (cnt == PRE_DESC_N - 1) begin
@@ -188,15 +201,23 @@ module sk_ctrl #(
                     trip_code <= c;
                     cal_code  <= cal_from_trip(c, guard);
                     cal_over  <= (c == 4'd15);
-                    cal_done  <= 1'b1; ready <= 1'b1; st <= ACT;
+                    st <= PK_SET; m_csel <= 1'b1; m_we <= 1'b1; m_d <= ~CANARY_WORD;
                 end else if (c == 4'd0) begin
                     trip_code <= 4'd0;
                     cal_code  <= (guard == 2'd0) ? 4'd0 : {2'b0, guard} - 4'd1;
                     cal_under <= 1'b1;
-                    cal_done  <= 1'b1; ready <= 1'b1; st <= ACT;
+                    st <= PK_SET; m_csel <= 1'b1; m_we <= 1'b1; m_d <= ~CANARY_WORD;
                 end else begin
                     c <= c - 1'b1; m_ret <= 1'b1; st <= ST_RET;
                 end
+            end
+            // The canaries are parked in their strong state (the complement of the
+            // canary word) once the search is over: their leakers draw no current
+            // while they hold it, so sleep sees the array's retention current alone.
+            PK_SET: begin st <= PK_CLK; m_clk <= 1'b1; end
+            PK_CLK: begin
+                m_clk <= 1'b0; m_we <= 1'b0; m_csel <= 1'b0;
+                cal_done <= 1'b1; ready <= 1'b1; st <= ACT;
             end
             ACT: begin
                 if (we || re) begin
