@@ -61,13 +61,82 @@ adut [clk rst_n dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq
 * analog step that it has already run past (docs/notes/chip-cosim-time-step.md).
 .model ctrl d_cosim delay=19.9e-9 simulation="ivlng" sim_args=["$ROOT/build/rtl/sk_chip_host"]
 
-* ---- bridges out: 200 ps edges, then 500 ohm into the buffers
-adac [g_clk g_a3 g_a2 g_a1 g_a0 g_csel g_we g_re g_ret g_hdr g_reg g_bleed g_cap
-+ g_c3 g_c2 g_c1 g_c0 g_d15 g_d14 g_d13 g_d12 g_d11 g_d10 g_d9 g_d8 g_d7 g_d6 g_d5 g_d4
-+ g_d3 g_d2 g_d1 g_d0]
-+ [b_clk b_a3 b_a2 b_a1 b_a0 b_csel b_we b_re b_ret b_hdr b_reg b_bleed b_cap
-+ b_c3 b_c2 b_c1 b_c0 b_d15 b_d14 b_d13 b_d12 b_d11 b_d10 b_d9 b_d8 b_d7 b_d6 b_d5 b_d4
-+ b_d3 b_d2 b_d1 b_d0] dac_out
+* ---- bridges out. Every output change first reaches a guard bridge (loaded by 1 Mohm
+* only) at once, and the macro's bridge 0.5 ns later through a digital buffer, so each of
+* the macro's input edges starts 0.3-0.5 ns after an analog breakpoint and the solver
+* comes to it in short steps (docs/notes/chip-edge-nan.md).
+aguard [g_clk g_a3 g_a2 g_a1 g_a0 g_csel g_we g_re g_ret g_hdr g_reg g_bleed g_cap g_c3 g_c2 g_c1 g_c0 g_d15 g_d14 g_d13 g_d12 g_d11 g_d10 g_d9 g_d8 g_d7 g_d6 g_d5 g_d4 g_d3 g_d2 g_d1 g_d0]
++ [z_clk z_a3 z_a2 z_a1 z_a0 z_csel z_we z_re z_ret z_hdr z_reg z_bleed z_cap z_c3 z_c2 z_c1 z_c0 z_d15 z_d14 z_d13 z_d12 z_d11 z_d10 z_d9 z_d8 z_d7 z_d6 z_d5 z_d4 z_d3 z_d2 z_d1 z_d0] dac_out
+Rz_clk z_clk 0 1meg
+Rz_a3 z_a3 0 1meg
+Rz_a2 z_a2 0 1meg
+Rz_a1 z_a1 0 1meg
+Rz_a0 z_a0 0 1meg
+Rz_csel z_csel 0 1meg
+Rz_we z_we 0 1meg
+Rz_re z_re 0 1meg
+Rz_ret z_ret 0 1meg
+Rz_hdr z_hdr 0 1meg
+Rz_reg z_reg 0 1meg
+Rz_bleed z_bleed 0 1meg
+Rz_cap z_cap 0 1meg
+Rz_c3 z_c3 0 1meg
+Rz_c2 z_c2 0 1meg
+Rz_c1 z_c1 0 1meg
+Rz_c0 z_c0 0 1meg
+Rz_d15 z_d15 0 1meg
+Rz_d14 z_d14 0 1meg
+Rz_d13 z_d13 0 1meg
+Rz_d12 z_d12 0 1meg
+Rz_d11 z_d11 0 1meg
+Rz_d10 z_d10 0 1meg
+Rz_d9 z_d9 0 1meg
+Rz_d8 z_d8 0 1meg
+Rz_d7 z_d7 0 1meg
+Rz_d6 z_d6 0 1meg
+Rz_d5 z_d5 0 1meg
+Rz_d4 z_d4 0 1meg
+Rz_d3 z_d3 0 1meg
+Rz_d2 z_d2 0 1meg
+Rz_d1 z_d1 0 1meg
+Rz_d0 z_d0 0 1meg
+ah_clk g_clk h_clk dbuf
+ah_a3 g_a3 h_a3 dbuf
+ah_a2 g_a2 h_a2 dbuf
+ah_a1 g_a1 h_a1 dbuf
+ah_a0 g_a0 h_a0 dbuf
+ah_csel g_csel h_csel dbuf
+ah_we g_we h_we dbuf
+ah_re g_re h_re dbuf
+ah_ret g_ret h_ret dbuf
+ah_hdr g_hdr h_hdr dbuf
+ah_reg g_reg h_reg dbuf
+ah_bleed g_bleed h_bleed dbuf
+ah_cap g_cap h_cap dbuf
+ah_c3 g_c3 h_c3 dbuf
+ah_c2 g_c2 h_c2 dbuf
+ah_c1 g_c1 h_c1 dbuf
+ah_c0 g_c0 h_c0 dbuf
+ah_d15 g_d15 h_d15 dbuf
+ah_d14 g_d14 h_d14 dbuf
+ah_d13 g_d13 h_d13 dbuf
+ah_d12 g_d12 h_d12 dbuf
+ah_d11 g_d11 h_d11 dbuf
+ah_d10 g_d10 h_d10 dbuf
+ah_d9 g_d9 h_d9 dbuf
+ah_d8 g_d8 h_d8 dbuf
+ah_d7 g_d7 h_d7 dbuf
+ah_d6 g_d6 h_d6 dbuf
+ah_d5 g_d5 h_d5 dbuf
+ah_d4 g_d4 h_d4 dbuf
+ah_d3 g_d3 h_d3 dbuf
+ah_d2 g_d2 h_d2 dbuf
+ah_d1 g_d1 h_d1 dbuf
+ah_d0 g_d0 h_d0 dbuf
+.model dbuf d_buffer(rise_delay=0.5n fall_delay=0.5n)
+* ---- bridges into the macro: 200 ps edges, then 500 ohm into the buffers
+adac [h_clk h_a3 h_a2 h_a1 h_a0 h_csel h_we h_re h_ret h_hdr h_reg h_bleed h_cap h_c3 h_c2 h_c1 h_c0 h_d15 h_d14 h_d13 h_d12 h_d11 h_d10 h_d9 h_d8 h_d7 h_d6 h_d5 h_d4 h_d3 h_d2 h_d1 h_d0]
++ [b_clk b_a3 b_a2 b_a1 b_a0 b_csel b_we b_re b_ret b_hdr b_reg b_bleed b_cap b_c3 b_c2 b_c1 b_c0 b_d15 b_d14 b_d13 b_d12 b_d11 b_d10 b_d9 b_d8 b_d7 b_d6 b_d5 b_d4 b_d3 b_d2 b_d1 b_d0] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
 .subckt tb_drive b pin vdd vss
 Rs b bi 500
