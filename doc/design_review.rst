@@ -30,10 +30,13 @@ cap that holds the previous code's voltage. From VDD the bleed needs about 12 us
 to reach code 15 at ss_cold, so with 2 us descents the rail lags the codes by
 several steps and the canaries trip codes low.
 
-What the design does: at power-up the logic charges the cap to V(15) through
-the regulator itself, with the header off, RET on, both pass segments on and
-CAP_EN closed (the precharge phase, 150 cycles), and only then writes the
-canaries at full supply with the cap switched out. Every step then starts from
+What the design does: at power-up the logic first pumps the rail cap up by
+charge sharing (14 pulses: the header charges the array's rail with the cap
+switched out, then the header opens and the cap is switched in), then holds the
+regulator at code 15 with both pass segments on and CAP_EN closed for 250
+cycles and lets it settle with the bleed off for 50, so the cap sits at V(15)
+and not at VDD; only then are the canaries written at full supply with the cap
+switched out. Every step then starts from
 the previous code's voltage, as the descent count assumes. The chip bench prints
 the rail error at every dwell end (rail_err_cN_mv and rail_err_max_mv) and, by
 case 1's rule, fails the function row if any is over 15 mV.

@@ -15,12 +15,14 @@ retention current at that rail: at most 150 nA at ff, 85 C.
  ┌────┴─────┐             ┌─────┴───────────────────────────────────────┴──┐
  │sk_header │             │ sk_regulator: sk_ota5t ─► pass PMOS, two segs  │
  │PMOS sw.  │             │ sk_rstring (rhigh taps) sk_bleed sk_bias       │
+ │          │             │ sk_lkbias (LKB: the canaries' sink bias)       │
  └────┬─────┘             │ cap_cmim + series R_z behind the CAP_EN switch │
       └──────── VRAIL ────┴──────────────────────┬─────────────────────────┘
  A[3:0] CSEL WE RE CLK RET                       │ VARR (array rail pin)
  ┌────────────┐ WWL[16:0] RWL[16:0] ┌────────────┴─────────────────┐
  │ sk_latch + ├────────────────────►│ sk_array: 16 rows of 16 8T   │ drawn core
- │ sk_rowdec  │                     │ + canary row (16 sk_canary8t)│
+ │ sk_rowdec  │                     │ + canary row (16 sk_canary8t,│
+ │            │                     │   each with a sink on LKB)   │
  └────────────┘                     └───┬─────────────────────┬────┘
                               WBL/WBLB x16│             RBL x16 │
  D[15:0] WE CLK RET ────────► ┌──────────┴──┐         ┌───────┴────┐

@@ -58,8 +58,9 @@ Row 16 of the array is the canary row; CSEL high selects it (A is then ignored).
 - The canaries are written to 1 (all-ones canary word, 16'hFFFF): their current
   sink (gate LKB, biased by sk_lkbias while REG_EN is high) pulls the node that
   stores 1, so a canary that fails reads back 0. Holding 1 each canary draws its
-  sink current (16-57 nA by corner); holding 0 it draws none, so the canary row
-  is to be written to 0 before every sleep.
+  sink current (16-57 nA by corner); holding 0 it draws none, so sk_ctrl writes
+  the canary row to 0 (the complement of the canary word) once the search is over,
+  before cal_done and ready rise and so before any sleep.
 
 ## Calibration logic timing (sk_ctrl)
 The logic runs from a 50 MHz clock (20 ns) and drives the macro's CLK only on
@@ -68,12 +69,14 @@ parameters of sk_ctrl, sized at the slowest corner.
 
 | phase | what | first-cut count |
 |---|---|---|
-| precharge | power-up: header off, REG_EN on at code 15, BLEED_EN on (both pass segments), CAP_EN on: the cap charges to V(15) from the regulator, not to VDD | 150 (3 us) |
+| pump | power-up: REG_EN on at code 15; 14 pulses of header on (cap out, 2 cycles) and cap in (header off, 10 cycles), one switch a cycle | 14 x 14 (3.9 us) |
+| precharge | regulator at code 15, BLEED_EN on, CAP_EN on: rail and cap to V(15); then bleed off, settle | 250 + 50 (6 us) |
 | canary write | CAP_EN off, header on, RET off, write the canary word | one access |
 | step c: descent | RET on, header off, CAP_EN on (the rail shares charge with the cap, which holds the last code), regulator at c, bleed on | 100 (2 us) |
 | step c: settle | bleed off; the rail settles to within 5 mV | 50 (1 us) |
 | step c: dwell | retention at V(c) | 50 (1 us) |
-| step c: restore | CAP_EN off, header on, wait, RET off, one precharge cycle, read the canary word | 3 + 1 + 1 |
+| step c: restore | CAP_EN off, header on, wait, RET off, one precharge cycle, read the canary word | 1 + 3 + 1 + 1 |
+| park | after the search: the canary row written to 0 (one access); then cal_done and ready | 2 |
 | sleep | RET on, header off, CAP_EN on, regulator at cal_code, bleed for the descent count, settle; the hold starts | 100 + 50 |
 | wake | CAP_EN off, header on, RET off; ready a fixed count later | 3 |
 
