@@ -1,4 +1,4 @@
-# Chip bench: NaN at a logic edge stops the run ("Timestep too small")
+# Chip bench: NaN at a logic edge stops the run ("Timestep too small"; open)
 
 Block: the chip bench (tb/chip.sp, tb/sk_chip_host.sv) and sk_ctrl's pump.
 
@@ -61,4 +61,13 @@ Alone it moved the stops later (ss_cold 1.92 -> 3.60 us, sf_cold 0.24 -> 10.26 u
 fs_hot past 18.44 us), not away.
 
 ## Runs with the fix
-RESULTS
+Design runs of the whole bench (schematic, `signoff sim signoff/sweepkeep.toml chip
+--corner C`, with the biased-sink canary and the canary park): no stop at any logic
+edge any more at any of the five corners: every corner passed the pump, the canary
+write and the steps from code 15 down to code 8 or 7 (canary word ffff at each). Then
+tt stopped at 48.59 us, ff_hot at 51.39 us and sf_cold at 46.44 us, each in a descent
+with the bleed on and no logic edge near; ss_cold tripped at code 7 (cal_code 9) and
+went on. At the tt stop the rail was at 0.387 V, 43 mV under V(6), with 0.38 uA into
+the array: the canaries' sinks were on and the canaries were near their trip (about
+0.40 V at tt). The new stop is not traced yet; its first suspects are the canaries'
+regeneration under the descent and the descent's undershoot with the sinks' load.
