@@ -37,22 +37,22 @@ retention current at that rail: at most 150 nA at ff, 85 C.
 Figures of this state, all on the schematic (leaf netlists from xschem, with the
 models' own junction areas and estimated wire loads; nothing is drawn or extracted
 yet). "CI run" is `signoff run signoff/sweepkeep.toml` in a clean clone
-(`bash .ci/run`) in this session; "design run" is `signoff sim signoff/sweepkeep.toml
-BENCH --corner C` during the design. Rows marked extracted in the specification are
-judged on the schematic until the core is drawn. Every open row is in
-signoff/pending with its reason.
+(`bash .ci/run`) of this state in this session; "design run" is `signoff sim
+signoff/sweepkeep.toml BENCH --corner C` during the design. Rows marked extracted in
+the specification are judged on the schematic until the core is drawn. Every open row
+is in signoff/pending with its reason.
 
 | # | row | limit | figure | corner | netlist | run |
 |---|---|---|---|---|---|---|
-| 1 | function_typ: calibration, 16-word write, 5 us hold, read back | 0 bit errors | not measured: the calibration completed (cal_under, cal_code 1, at 76.6 us) and the run then stalled at the first user write | tt | schematic | chip, CI run |
-| 1 | function, every corner | 0 bit errors | not met: 'Timestep too small' at 1.92 us (ss_cold), 0.24 us (sf_cold, fs_hot) | all five | schematic | chip, CI run |
-| 2 | canary_margin: canary trip above the highest array retention voltage, 10 samples | >= 40 mV | not measured: cells and canaries hold below drv's 0.2 V floor | all five | schematic | drv, CI run |
-| 3 | retention_current at the calibrated rail | <= 150 nA | not measured yet | ff_hot | schematic (extracted wanted) | chip, CI run (not finished) |
-| - | retention_current_stretch | <= 80 nA | not measured yet | ff_hot | schematic | chip |
-| 4 | read_access, clock edge to Q | <= 5 ns | 1.83 ns (1.11 at tt; 1.46 at sf_cold in a design run) | ss_cold | schematic (extracted wanted) | read, CI run |
-| 5 | wake_to_read | <= 150 ns | not measured: the ss_cold chip run stops at 1.92 us | ss_cold | schematic | chip, CI run |
+| 1 | function_typ: calibration, 16-word write, 5 us hold, read back | 0 bit errors | not measured: the run stops ('Timestep too small') at 48.59 us in the descent to code 6, after the steps from code 15 to 7 read the canary word ffff; the dwell-end rail sat 47 mV (code 15) to 8 mV (code 8) under its code, which the bench counts as 256 errors | tt | schematic | chip, CI run |
+| 1 | function, every corner | 0 bit errors | not met: tt as above; ff_hot stops at 51.39 us, sf_cold at 46.44 us (mid-descent); ss_cold and fs_hot ran to the end: trip_code 7 / 4, cal_code 9 / 6, all 16 words read back right after the 5 us hold, but 256 errors by the dwell-end rule (rail up to 69 mV under code 15 at ss_cold, 23 mV under code 7 at fs_hot); dwell-end rail errors down to -106 mV (ff_hot) and -161 mV (sf_cold) | all five | schematic | chip, CI run |
+| 2 | canary_margin: canary trip above the highest array retention voltage, 10 samples | >= 40 mV | met as a bound: 117.5 mV at least (ff_hot); 172.5 fs_hot, 187.5 sf_cold, 192.5 tt, 242.5 ss_cold at least; canary trip 320-465 mV; the array keeps its state down to the sweep's 0.2 V floor, which stands for array_drv_mv | all five | schematic | drv, CI run |
+| 3 | retention_current at the calibrated rail | <= 150 nA | not measured: the ff_hot run stops at 51.39 us, before its calibration ends | ff_hot | schematic (extracted wanted) | chip, CI run |
+| - | retention_current_stretch | <= 80 nA | not measured, as above | ff_hot | schematic | chip, CI run |
+| 4 | read_access, clock edge to Q | <= 5 ns | 1.83 ns (1.11 at tt) | ss_cold | schematic (extracted wanted) | read, CI run |
+| 5 | wake_to_read | <= 150 ns | not met: 242.1 ns (241.5 at fs_hot) | ss_cold | schematic | chip, CI run |
 | 6 | read_energy per 16-bit word | <= 2 pJ | 1.33 pJ (1.05 at ss_cold) | tt | schematic (extracted wanted) | read, CI run |
-| 7 | regulator_current in retention, string included | <= 1000 nA | 656.5 nA | tt | schematic | reg, CI run |
+| 7 | regulator_current in retention, string and canary bias included | <= 1000 nA | 681.7 nA | tt | schematic | reg, CI run |
 | - | loop_stability, phase margin | >= 45 deg | not measured (loop bench not written) | all | - | - |
 | - | dead_rail_startup, rail error | <= 15 mV | not measured (deadrail bench not written) | all | - | - |
 | - | model_agreement | <= 1 code | not measured (model not written) | all | - | - |
@@ -60,12 +60,23 @@ signoff/pending with its reason.
 | - | flow_violations, flow setup and hold slack | 0, >= 0 ns | not measured (flow script not written) | - | - | - |
 | - | core_area (stretch) | reported | not drawn | - | - | - |
 
-Chip bench cost (R9): 100 us simulated with a 20 ns step limit; about 1.7 simulated
-us a minute on one core at tt and ff_hot (CI run, eight runs sharing eight cores), so
-about an hour a corner, three times the 20-minute aim; an earlier tt design run took
-13,414 timepoints and 1,360 s for its first 51 us. The macro has 4,222 transistors,
-of which the array is 3,280 (stacked 12-transistor cells), against the 2,500 the
-budget assumed.
+Canary (drv, CI run, 10 samples a corner): first flip one code below the trip 73-103 ns
+after the rail arrives at ff_hot, 134-214 tt, 120-260 sf_cold, 199-284 fs_hot and
+235-370 ns at ss_cold, where the worst sample is over the 333 ns (a third of the dwell)
+that the architecture's budget asks; sk_lkbias draws 11-52 nA by corner.
+
+Chip bench cost (R9): 100 us simulated with a 20 ns step limit. In the CI run (eight
+runs sharing eight cores) the tt run reached its stop at 48.59 us after 15,292 timepoints and 2,119 s of analysis (ff_hot: 15,467 and 2,098 s to 51.39 us);
+the pump and the first step (14.3 us) take about 17 minutes, the steps about 1.8
+simulated us a minute, and the writes and reads about 0.1. That is several times the
+20-minute aim a corner. The macro has 4,211 transistors, of which the array is 3,264
+(stacked 12-transistor cells and canaries), against the 2,500 the budget assumed.
+
+The same CI run: ss_cold and fs_hot took 34,258 and 36,157 timepoints and 4,432 s and
+4,654 s of analysis for the whole 100 us; their hold rails were 5.4 and 2.1 mV from
+V(cal_code), column 0's write and read bitlines 0.0 mV in the hold, and the array's rail
+current in the final sleep 0.032 nA (ss_cold, 0.518 V) and 26.9 nA (fs_hot, 0.428 V).
+The CI run ended in SIGNOFF OPEN and '39 passed, 0 failed'.
 
 Only `signoff run` ending in SIGNOFF PASS is a sign-off; this state ends in SIGNOFF
 OPEN at best, with the rows above in signoff/pending.

@@ -67,7 +67,9 @@ edge any more at any of the five corners: every corner passed the pump, the cana
 write and the steps from code 15 down to code 8 or 7 (canary word ffff at each). Then
 tt stopped at 48.59 us, ff_hot at 51.39 us and sf_cold at 46.44 us, each in a descent
 with the bleed on and no logic edge near; ss_cold tripped at code 7 (cal_code 9) and
-went on. At the tt stop the rail was at 0.387 V, 43 mV under V(6), with 0.38 uA into
+went on. The CI run (clean clone, `bash .ci/run`) gave the same stops at the same times
+(the runs are deterministic), and ss_cold and fs_hot ran to the end of the 100 us with
+all 16 words read back right after the hold. At the tt stop the rail was at 0.387 V, 43 mV under V(6), with 0.38 uA into
 the array: the canaries' sinks were on and the canaries were near their trip (about
 0.40 V at tt). The new stop is not traced yet; its first suspects are the canaries'
 regeneration under the descent and the descent's undershoot with the sinks' load.
