@@ -47,7 +47,7 @@ is in signoff/pending with its reason.
 | # | row | limit | figure | corner | netlist | run |
 |---|---|---|---|---|---|---|
 | 1 | function_typ: calibration, 16-word write, 5 us hold, read back | 0 bit errors | not measured: the run stops ('Timestep too small') at 48.59 us in the descent to code 6, after the steps from code 15 to 7 read the canary word ffff; the dwell-end rail sat 47 mV (code 15) to 8 mV (code 8) under its code (read from a design run's waveform, which stops at the same point), which the bench counts as 256 errors | tt | schematic | chip, CI run |
-| 1 | function, every corner | 0 bit errors | not met: tt as above; ff_hot stops at 51.39 us, sf_cold at 46.44 us (mid-descent); ss_cold and fs_hot ran to the end: trip_code 7 / 4, cal_code 9 / 6, all 16 words read back right after the 5 us hold, but 256 errors by the dwell-end rule (rail up to 69 mV under code 15 at ss_cold, 23 mV under code 7 at fs_hot); dwell-end rail errors down to -106 mV (ff_hot) and -161 mV (sf_cold) | all five | schematic | chip, CI run |
+| 1 | function, every corner | 0 bit errors | not met: tt as above; ff_hot stops at 51.39 us, sf_cold at 46.44 us (mid-descent); ss_cold and fs_hot ran to the end: trip_code 7 / 4, cal_code 9 / 6, all 16 words read back right after the 5 us hold, but 256 errors by the dwell-end rule (rail up to 69 mV under code 15 at ss_cold, 23 mV under code 7 at fs_hot); dwell-end rail errors down to -106 mV (ff_hot) and -161 mV (sf_cold), read from design runs' waveforms that stop at the same points | all five | schematic | chip, CI run |
 | 2 | canary_margin: canary trip above the highest array retention voltage, 10 samples | >= 40 mV | met as a bound: 117.5 mV at least (ff_hot); 172.5 fs_hot, 187.5 sf_cold, 192.5 tt, 242.5 ss_cold at least; canary trip 320-465 mV; the array keeps its state down to the sweep's 0.2 V floor, which stands for array_drv_mv | all five | schematic | drv, CI run |
 | 3 | retention_current at the calibrated rail | <= 150 nA | not measured: the ff_hot run stops at 51.39 us, before its calibration ends | ff_hot | schematic (extracted wanted) | chip, CI run |
 | - | retention_current_stretch | <= 80 nA | not measured, as above | ff_hot | schematic | chip, CI run |
