@@ -1,6 +1,7 @@
 reg: sk_regulator with the real array as load, retention at code 15, bleed off, CAP_EN on
 * Retention state: header absent, word lines and bitlines of sk_array at 0 V (as under RET),
-* data cells holding 0, canary row holding 1 (written state), rail and cap starting at V(15).
+* data cells holding 0, canary row holding 0 (the logic parks it so after the search), the
+* canaries' sinks biased by the regulator's own LKB, rail and cap starting at V(15).
 * The regulator is enabled at 0.5 us (the bias starts by itself) and the deck runs 40 us;
 * every figure is an average over 34-39 us, and the run voids the currents if the rail still
 * moves by more than 0.5 mV between 29-34 us and 34-39 us.
@@ -52,11 +53,11 @@ Xreg vref c3 c2 c1 c0 en bl cap vrail lkb_reg vdd 0 sk_regulator
 Vam vrail varr 0
 Vz zs 0 0
 Rz zs z 100
-* LKB (the canaries' sink bias) at VSS: the sinks off, as sk_lkbias holds it with REG_EN
-* low; a canary holding 1 then leaks through its sink as through an off device
+* LKB from the regulator, as in sk_macro: the sinks biased, with no drain-source voltage on a
+* canary that holds 0
 Xarr z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z
 + z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z
-+ z z z z z z z z z z z z z z varr 0 0 sk_array
++ z z z z z z z z z z z z z z varr 0 lkb_reg sk_array
 
 * --- copies for the tail, bias, bleed, string, floor and the pass window --------------------
 Vdb vdb 0 {vdd}
@@ -111,7 +112,7 @@ Xfl fl ibn2 0 sk_regfloor
 .ic v(xarr.xr13.xc15.q)=0 v(xarr.xr13.xc15.qb)=0.7 v(xarr.xr13.xc14.q)=0 v(xarr.xr13.xc14.qb)=0.7 v(xarr.xr13.xc13.q)=0 v(xarr.xr13.xc13.qb)=0.7 v(xarr.xr13.xc12.q)=0 v(xarr.xr13.xc12.qb)=0.7 v(xarr.xr13.xc11.q)=0 v(xarr.xr13.xc11.qb)=0.7 v(xarr.xr13.xc10.q)=0 v(xarr.xr13.xc10.qb)=0.7 v(xarr.xr13.xc9.q)=0 v(xarr.xr13.xc9.qb)=0.7 v(xarr.xr13.xc8.q)=0 v(xarr.xr13.xc8.qb)=0.7 v(xarr.xr13.xc7.q)=0 v(xarr.xr13.xc7.qb)=0.7 v(xarr.xr13.xc6.q)=0 v(xarr.xr13.xc6.qb)=0.7 v(xarr.xr13.xc5.q)=0 v(xarr.xr13.xc5.qb)=0.7 v(xarr.xr13.xc4.q)=0 v(xarr.xr13.xc4.qb)=0.7 v(xarr.xr13.xc3.q)=0 v(xarr.xr13.xc3.qb)=0.7 v(xarr.xr13.xc2.q)=0 v(xarr.xr13.xc2.qb)=0.7 v(xarr.xr13.xc1.q)=0 v(xarr.xr13.xc1.qb)=0.7 v(xarr.xr13.xc0.q)=0 v(xarr.xr13.xc0.qb)=0.7
 .ic v(xarr.xr14.xc15.q)=0 v(xarr.xr14.xc15.qb)=0.7 v(xarr.xr14.xc14.q)=0 v(xarr.xr14.xc14.qb)=0.7 v(xarr.xr14.xc13.q)=0 v(xarr.xr14.xc13.qb)=0.7 v(xarr.xr14.xc12.q)=0 v(xarr.xr14.xc12.qb)=0.7 v(xarr.xr14.xc11.q)=0 v(xarr.xr14.xc11.qb)=0.7 v(xarr.xr14.xc10.q)=0 v(xarr.xr14.xc10.qb)=0.7 v(xarr.xr14.xc9.q)=0 v(xarr.xr14.xc9.qb)=0.7 v(xarr.xr14.xc8.q)=0 v(xarr.xr14.xc8.qb)=0.7 v(xarr.xr14.xc7.q)=0 v(xarr.xr14.xc7.qb)=0.7 v(xarr.xr14.xc6.q)=0 v(xarr.xr14.xc6.qb)=0.7 v(xarr.xr14.xc5.q)=0 v(xarr.xr14.xc5.qb)=0.7 v(xarr.xr14.xc4.q)=0 v(xarr.xr14.xc4.qb)=0.7 v(xarr.xr14.xc3.q)=0 v(xarr.xr14.xc3.qb)=0.7 v(xarr.xr14.xc2.q)=0 v(xarr.xr14.xc2.qb)=0.7 v(xarr.xr14.xc1.q)=0 v(xarr.xr14.xc1.qb)=0.7 v(xarr.xr14.xc0.q)=0 v(xarr.xr14.xc0.qb)=0.7
 .ic v(xarr.xr15.xc15.q)=0 v(xarr.xr15.xc15.qb)=0.7 v(xarr.xr15.xc14.q)=0 v(xarr.xr15.xc14.qb)=0.7 v(xarr.xr15.xc13.q)=0 v(xarr.xr15.xc13.qb)=0.7 v(xarr.xr15.xc12.q)=0 v(xarr.xr15.xc12.qb)=0.7 v(xarr.xr15.xc11.q)=0 v(xarr.xr15.xc11.qb)=0.7 v(xarr.xr15.xc10.q)=0 v(xarr.xr15.xc10.qb)=0.7 v(xarr.xr15.xc9.q)=0 v(xarr.xr15.xc9.qb)=0.7 v(xarr.xr15.xc8.q)=0 v(xarr.xr15.xc8.qb)=0.7 v(xarr.xr15.xc7.q)=0 v(xarr.xr15.xc7.qb)=0.7 v(xarr.xr15.xc6.q)=0 v(xarr.xr15.xc6.qb)=0.7 v(xarr.xr15.xc5.q)=0 v(xarr.xr15.xc5.qb)=0.7 v(xarr.xr15.xc4.q)=0 v(xarr.xr15.xc4.qb)=0.7 v(xarr.xr15.xc3.q)=0 v(xarr.xr15.xc3.qb)=0.7 v(xarr.xr15.xc2.q)=0 v(xarr.xr15.xc2.qb)=0.7 v(xarr.xr15.xc1.q)=0 v(xarr.xr15.xc1.qb)=0.7 v(xarr.xr15.xc0.q)=0 v(xarr.xr15.xc0.qb)=0.7
-.ic v(xarr.xr16.xc15.q)=0.7 v(xarr.xr16.xc15.qb)=0 v(xarr.xr16.xc14.q)=0.7 v(xarr.xr16.xc14.qb)=0 v(xarr.xr16.xc13.q)=0.7 v(xarr.xr16.xc13.qb)=0 v(xarr.xr16.xc12.q)=0.7 v(xarr.xr16.xc12.qb)=0 v(xarr.xr16.xc11.q)=0.7 v(xarr.xr16.xc11.qb)=0 v(xarr.xr16.xc10.q)=0.7 v(xarr.xr16.xc10.qb)=0 v(xarr.xr16.xc9.q)=0.7 v(xarr.xr16.xc9.qb)=0 v(xarr.xr16.xc8.q)=0.7 v(xarr.xr16.xc8.qb)=0 v(xarr.xr16.xc7.q)=0.7 v(xarr.xr16.xc7.qb)=0 v(xarr.xr16.xc6.q)=0.7 v(xarr.xr16.xc6.qb)=0 v(xarr.xr16.xc5.q)=0.7 v(xarr.xr16.xc5.qb)=0 v(xarr.xr16.xc4.q)=0.7 v(xarr.xr16.xc4.qb)=0 v(xarr.xr16.xc3.q)=0.7 v(xarr.xr16.xc3.qb)=0 v(xarr.xr16.xc2.q)=0.7 v(xarr.xr16.xc2.qb)=0 v(xarr.xr16.xc1.q)=0.7 v(xarr.xr16.xc1.qb)=0 v(xarr.xr16.xc0.q)=0.7 v(xarr.xr16.xc0.qb)=0
+.ic v(xarr.xr16.xc15.q)=0 v(xarr.xr16.xc15.qb)=0.7 v(xarr.xr16.xc14.q)=0 v(xarr.xr16.xc14.qb)=0.7 v(xarr.xr16.xc13.q)=0 v(xarr.xr16.xc13.qb)=0.7 v(xarr.xr16.xc12.q)=0 v(xarr.xr16.xc12.qb)=0.7 v(xarr.xr16.xc11.q)=0 v(xarr.xr16.xc11.qb)=0.7 v(xarr.xr16.xc10.q)=0 v(xarr.xr16.xc10.qb)=0.7 v(xarr.xr16.xc9.q)=0 v(xarr.xr16.xc9.qb)=0.7 v(xarr.xr16.xc8.q)=0 v(xarr.xr16.xc8.qb)=0.7 v(xarr.xr16.xc7.q)=0 v(xarr.xr16.xc7.qb)=0.7 v(xarr.xr16.xc6.q)=0 v(xarr.xr16.xc6.qb)=0.7 v(xarr.xr16.xc5.q)=0 v(xarr.xr16.xc5.qb)=0.7 v(xarr.xr16.xc4.q)=0 v(xarr.xr16.xc4.qb)=0.7 v(xarr.xr16.xc3.q)=0 v(xarr.xr16.xc3.qb)=0.7 v(xarr.xr16.xc2.q)=0 v(xarr.xr16.xc2.qb)=0.7 v(xarr.xr16.xc1.q)=0 v(xarr.xr16.xc1.qb)=0.7 v(xarr.xr16.xc0.q)=0 v(xarr.xr16.xc0.qb)=0.7
 
 .control
 tran 20n 40u
