@@ -38,7 +38,10 @@ Figures of this state, all on the schematic (leaf netlists from xschem, with the
 models' own junction areas and estimated wire loads; nothing is drawn or extracted
 yet). "CI run" is `signoff run signoff/sweepkeep.toml` in a clean clone
 (`bash .ci/run`) in this session, of commit fc54167, which has this state's circuits,
-benches and pending keys (later commits change the docs and the pending reasons only);
+benches and pending keys, except the reg bench: a later commit puts its canary row in
+the macro's retention state (at 0, sinks on the regulator's LKB), after which a design
+run at tt gave the same regulator_current, 681.7 nA, and 0.95 nA of array current
+(1.96 nA before); the other later commits change the docs and the pending reasons only;
 "design run" is `signoff sim
 signoff/sweepkeep.toml BENCH --corner C` during the design. Rows marked extracted in
 the specification are judged on the schematic until the core is drawn. Every open row
