@@ -9,7 +9,7 @@ C {opin.sym} -700 -360 0 0 {name=p2 lab=IBP}
 C {opin.sym} -700 -320 0 0 {name=p3 lab=IBN}
 C {iopin.sym} -700 -280 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -700 -240 0 0 {name=p5 lab=VSS}
-T {Threshold-referenced current: I = V_GS(M1)/R_B, about 40 nA a branch (V_GS tracks the rhigh spread, so 36-43 nA over corners). IBP: gate of the PMOS units (VDD-referenced, OTA tail). IBN: its own diode branch MP3-MN3 (VSS-referenced, bleed and floor load).} -700 -200 0 0 0.2 0.2 {}
+T {threshold-referenced bias, I = V_GS(M1)/R_B} -700 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -60 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 -60 0 0 {name=l1 lab=REG_EN}
 C {lab_pin.sym} -480 -90 0 1 {name=l2 lab=VDD}
@@ -20,13 +20,13 @@ C {lab_pin.sym} -520 60 0 0 {name=l5 lab=REG_EN}
 C {lab_pin.sym} -480 30 0 1 {name=l6 lab=ENB}
 C {lab_pin.sym} -480 60 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -480 90 0 1 {name=l8 lab=VSS}
-T {MPI/MNI: minimum inverter, ENB = not REG_EN} -560 110 0 0 0.2 0.2 {}
+T {MPI/MNI: ENB = !REG_EN} -560 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -200 0 0 {name=MPEN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 -200 0 0 {name=l9 lab=REG_EN}
 C {lab_pin.sym} -280 -230 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} -280 -200 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} -280 -170 0 1 {name=l12 lab=IBP}
-T {MPEN: REG_EN low pulls IBP to VDD: every PMOS unit (and the OTA tail) off} -300 -260 0 0 0.2 0.2 {}
+T {MPEN: PMOS units off while REG_EN is low} -300 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=MNEN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 200 0 0 {name=l13 lab=ENB}
 C {lab_pin.sym} -280 170 0 1 {name=l14 lab=NB}
@@ -37,7 +37,7 @@ C {lab_pin.sym} -320 320 0 0 {name=l17 lab=ENB}
 C {lab_pin.sym} -280 290 0 1 {name=l18 lab=IBN}
 C {lab_pin.sym} -280 320 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} -280 350 0 1 {name=l20 lab=VSS}
-T {MNEN, MNEO: REG_EN low holds NB and IBN at VSS: the follower M2, the bleed and the floor load off} -300 380 0 0 0.2 0.2 {}
+T {MNEN, MNEO: NB and IBN at VSS while REG_EN is low} -300 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l21 lab=IBP}
 C {lab_pin.sym} 20 -230 0 1 {name=l22 lab=VDD}
@@ -53,33 +53,33 @@ C {lab_pin.sym} 380 -200 0 0 {name=l29 lab=IBP}
 C {lab_pin.sym} 420 -230 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 420 -200 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 420 -170 0 1 {name=l32 lab=IBN}
-T {MP1-MP3 1u/4u: the PMOS unit (40 nA, V_SG 0.36-0.43 V), the same as the OTA tail unit; MP1 diode sets IBP} 0 -290 0 0 0.2 0.2 {}
+T {MP1-MP3 1u/4u: the PMOS unit, 40 nA} 0 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -60 0 0 {name=l33 lab=NB}
 C {lab_pin.sym} 20 -90 0 1 {name=l34 lab=IBP}
 C {lab_pin.sym} 20 -60 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 -30 0 1 {name=l36 lab=RT}
-T {M2 1u/1u: follower that drives R_B to V_GS(M1)} 40 -110 0 0 0.2 0.2 {}
+T {M2 1u/1u: follower, R_B at V_GS(M1)} 40 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 60 0 0 {name=RB w=0.5e-6 l=2100e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 30 0 0 {name=l37 lab=RT}
 C {lab_pin.sym} 0 90 0 0 {name=l38 lab=VSS}
-T {R_B rhigh 0.5u x 2100u, 6.2 Mohm at tt: 0.26 V / 6.2 Mohm = 42 nA; its -2300 ppm/K tempco offsets that of V_GS(M1)} 40 50 0 0 0.2 0.2 {}
+T {R_B rhigh 0.5u x 2100u: 6.2 Mohm, its tempco offsets that of V_GS(M1)} 40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 60 0 0 {name=l39 lab=RT}
 C {lab_pin.sym} 220 30 0 1 {name=l40 lab=NB}
 C {lab_pin.sym} 220 60 0 1 {name=l41 lab=VSS}
 C {lab_pin.sym} 220 90 0 1 {name=l42 lab=VSS}
-T {M1 0.3u/10u: moderate inversion, V_GS 0.18-0.33 V over corners, the reference voltage} 240 100 0 0 0.2 0.2 {}
+T {M1 0.3u/10u: the reference V_GS, moderate inversion} 240 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 200 0 0 {name=CC model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 170 0 0 {name=l43 lab=NB}
 C {lab_pin.sym} 200 230 0 0 {name=l44 lab=VSS}
-T {CC 0.6 pF on NB: makes NB the dominant pole of the M1-M2 loop (it relaxation-oscillates without it)} 240 190 0 0 0.2 0.2 {}
+T {CC 0.6 pF: dominant pole on NB; the loop oscillates without it} 240 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=MN3 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 60 0 0 {name=l45 lab=IBN}
 C {lab_pin.sym} 420 30 0 1 {name=l46 lab=IBN}
 C {lab_pin.sym} 420 60 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 420 90 0 1 {name=l48 lab=VSS}
-T {MN3 0.3u/10u: the NMOS unit diode (40 nA) that the bleed and floor load mirror} 440 100 0 0 0.2 0.2 {}
+T {MN3 0.3u/10u: NMOS unit diode for the bleed and floor load} 440 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=MSE l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l49 lab=ENB}
 C {lab_pin.sym} 620 -230 0 1 {name=l50 lab=VDD}
@@ -105,4 +105,4 @@ C {lab_pin.sym} 780 -80 0 0 {name=l65 lab=SU}
 C {lab_pin.sym} 820 -110 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 820 -80 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 820 -50 0 1 {name=l68 lab=NB}
-T {Start-up: with no current RT is at VSS, MS3 is off, the weak MS2 (0.15u/70u, gate NB at VSS) lifts SU and the follower MS1 pulls NB up, so M2 and MP1 conduct. Running, RT (0.18-0.33 V) makes MS3 sink far more than MS2 gives: SU near VSS, MS1 off. MS2 then draws about 5 nA at tt, up to 50 nA at ff_hot (its V_SG is VDD - NB); longer, it starts the reference 4 us late at ff_hot. MSE, MSD: REG_EN low opens the branch and holds SU low.} 560 130 0 0 0.2 0.2 {}
+T {START-UP: MS2 0.15u/70u weak, longer starts late at ff_hot} 560 130 0 0 0.2 0.2 {}

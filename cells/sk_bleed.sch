@@ -13,10 +13,10 @@ C {lab_pin.sym} -20 -60 0 0 {name=l1 lab=BLEED_EN}
 C {lab_pin.sym} 20 -90 0 1 {name=l2 lab=VRAIL}
 C {lab_pin.sym} 20 -60 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 -30 0 1 {name=l4 lab=X}
-T {MSW 1u/0.5u: switch, under 10 kohm on at 1.08 V gate so the sink keeps its current down to a 0.25 V rail; L=0.5u keeps its off leakage to pA at ff_hot} 60 -100 0 0 0.2 0.2 {}
+T {MSW 1u/0.5u: under 10 kohm on, pA off at ff_hot} 60 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MCS l=10u w=0.3u ng=1 m=17 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 60 0 0 {name=l5 lab=IBN}
 C {lab_pin.sym} 20 30 0 1 {name=l6 lab=X}
 C {lab_pin.sym} 20 60 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 90 0 1 {name=l8 lab=VSS}
-T {MCS 17 x 0.3u/10u: 17 copies of the bias diode (40 nA): 0.67-0.78 uA over corners at a 0.7 V rail; the same unit as the reference so the ratio holds} 60 60 0 0 0.2 0.2 {}
+T {MCS 17 x 0.3u/10u: 17 bias units, about 0.7 uA} 60 60 0 0 0.2 0.2 {}

@@ -4,9 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sk_cell8t: 8T bit cell. 6T core on VRAIL, decoupled read stack to RBL.} -400 -560 0 0 0.3 0.3 {}
-T {Q takes WBL in a write (WWL high). RBL is pulled low when Q=0 (R1 gate QB, R2 gate RWL).} -400 -520 0 0 0.2 0.2 {}
-T {Retention: word lines low, WBL/WBLB/RBL parked at 0 V. The rail current is the off PMOS on the 0 node, the off pull-down stack and the off access stack on the 1 node (read stack sees 0 V on both ends).} -400 -490 0 0 0.2 0.2 {}
+T {8T bit cell} -400 -560 0 0 0.3 0.3 {}
 C {ipin.sym} -700 -400 0 0 {name=p1 lab=WWL}
 C {ipin.sym} -700 -360 0 0 {name=p2 lab=RWL}
 C {iopin.sym} -700 -320 0 0 {name=p3 lab=WBL}
@@ -19,7 +17,7 @@ C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=VRAIL}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=QB}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=Q}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VRAIL}
-T {MP1 0.15/1: weak pull-up, so a stacked access overpowers it at sf_cold; long L for the least PMOS leakage} 60 -330 0 0 0.15 0.15 {}
+T {MP1 0.15/1: weak, so the stacked access wins at sf_cold; long L leaks least} 60 -330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=MN1A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 1 {name=l5 lab=Q}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=QB}
@@ -30,7 +28,7 @@ C {lab_pin.sym} 20 70 0 1 {name=l9 lab=N1}
 C {lab_pin.sym} -20 100 0 0 {name=l10 lab=QB}
 C {lab_pin.sym} 20 130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l12 lab=VSS}
-T {MN1A/B 2x 0.15/0.13 in series: pull-down of Q. L=0.13 leaks least here (halo: longer L leaks more); the stack halves the off current of a single device at ff_hot} 60 120 0 0 0.15 0.15 {}
+T {MN1A/B 2x 0.15/0.13: stacked, half the off current; L=0.13 leaks least on this kit} 60 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l13 lab=VRAIL}
 C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=Q}
@@ -58,7 +56,7 @@ C {lab_pin.sym} -380 70 0 1 {name=l29 lab=A1}
 C {lab_pin.sym} -420 100 0 0 {name=l30 lab=WWL}
 C {lab_pin.sym} -380 130 0 1 {name=l31 lab=Q}
 C {lab_pin.sym} -380 100 0 1 {name=l32 lab=VSS}
-T {MA1A/B 2x 0.15/0.13 in series: access of Q. In retention the one facing a 0 V WBL leaks from the 1 node; the stack halves it. Still about 10x MP1 at sf_cold, 1.08 V, so writes win} -360 120 0 0 0.15 0.15 {}
+T {MA1A/B 2x 0.15/0.13: stacked, half the leakage; 10x MP1 at sf_cold, so writes win} -360 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -100 0 0 {name=MA2A l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l33 lab=WBLB}
 C {lab_pin.sym} 780 -100 0 0 {name=l34 lab=WWL}
@@ -75,10 +73,10 @@ C {lab_pin.sym} 1220 70 0 1 {name=l41 lab=RM}
 C {lab_pin.sym} 1180 100 0 0 {name=l42 lab=QB}
 C {lab_pin.sym} 1220 130 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1220 100 0 1 {name=l44 lab=VSS}
-T {MR1 0.3/0.13: read driver, gate QB. With MR2 about 40 uA at ss_cold, 1.08 V: 22 fF by 0.3 V in about 0.2 ns} 1260 120 0 0 0.15 0.15 {}
+T {MR1 0.3/0.13: read driver, 22 fF by 0.3 V in 0.2 ns at ss_cold} 1260 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l45 lab=RBL}
 C {lab_pin.sym} 1180 -100 0 0 {name=l46 lab=RWL}
 C {lab_pin.sym} 1220 -70 0 1 {name=l47 lab=RM}
 C {lab_pin.sym} 1220 -100 0 1 {name=l48 lab=VSS}
-T {MR2 0.3/0.13: read select, gate RWL; minimum L for speed (RBL is parked at 0 V in retention, so the read stack draws no rail current)} 1260 -130 0 0 0.15 0.15 {}
+T {MR2 0.3/0.13: read select, minimum L for speed} 1260 -130 0 0 0.15 0.15 {}

@@ -4,14 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sk_colrd: one column's read path: RBL precharge, skewed single-ended sense and output latch in one clocked stage. 13 devices.} -340 -760 0 0 0.25 0.25 {}
-T {CLK is a delayed copy of the macro clock (sk_macro's PCLK: rises with the clock, falls after the word lines have fallen, low under RET), shared by all 16 columns:} -340 -720 0 0 0.2 0.2 {}
-T {  precharge (MPC1) on while CLK is low, so it starts after RWL has fallen and stops before RWL rises; the sense PMOS pair (MPS1) enabled while CLK is high.} -340 -695 0 0 0.2 0.2 {}
-T {RE is the read sense enable (sk_macro's RSE: the latched RE and the clock with its rising edge delayed, falling at once with the clock), so the latch loads only on read cycles.} -340 -670 0 0 0.2 0.2 {}
-T {Read: a cell storing 0 pulls RBL down and the PMOS pair takes M high (Q = 0) at once. A cell storing 1 leaves RBL high, and when RE rises the NMOS pair takes M low (Q = 1).} -340 -645 0 0 0.2 0.2 {}
-T {By the time RE rises a discharging RBL is below the NMOS threshold, so a 0 read after a 0 read does not pulse Q. So Q = stored bit; Q holds while CLK is low and in write cycles (RE low).} -340 -620 0 0 0.2 0.2 {}
-T {The PMOS side can only pull M high while RBL is low, which happens only when the cell read 0 (Q = 0 already) or under RET (CLK is then held low, so MPS1 is off): it never corrupts Q.} -340 -595 0 0 0.2 0.2 {}
-T {RET: precharge off (MPC2) and RBL parked at 0 V (MNK).} -340 -570 0 0 0.2 0.2 {}
+T {column read: precharge, skewed sense and output latch} -340 -760 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=RBL}
 C {ipin.sym} -300 -60 0 0 {name=p2 lab=CLK}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=RE}
@@ -24,19 +17,19 @@ C {lab_pin.sym} -20 -220 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} 20 -250 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -220 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -190 0 1 {name=l4 lab=CLKB}
-T {MI1P 0.4/0.13: CLKB, the local inverted clock; drives MPS1 only (about 1.5 fF)} 60 -240 0 0 0.15 0.15 {}
+T {MI1P 0.4/0.13: CLKB, drives MPS1 only} 60 -240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 20 0 0 {name=MI1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 20 0 0 {name=l5 lab=CLK}
 C {lab_pin.sym} 20 -10 0 1 {name=l6 lab=CLKB}
 C {lab_pin.sym} 20 20 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 50 0 1 {name=l8 lab=VSS}
-T {MI1N 0.3/0.13: CLKB falls within a gate delay of the rising edge, ahead of RWL} 60 0 0 0 0.15 0.15 {}
+T {MI1N 0.3/0.13: CLKB falls ahead of RWL} 60 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -320 0 0 {name=MPC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -320 0 0 {name=l9 lab=CLK}
 C {lab_pin.sym} 420 -350 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 420 -320 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 420 -290 0 1 {name=l12 lab=PC}
-T {MPC1 1/0.13: precharge, on while CLK is low; with MPC2 restores RBL (about 17 fF) from 0 V in 0.37 ns (10-90%) at ss_cold, well inside the low phase} 460 -340 0 0 0.15 0.15 {}
+T {MPC1 1/0.13: precharge, RBL up in 0.37 ns at ss_cold} 460 -340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -220 0 0 {name=MPC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 -220 0 0 {name=l13 lab=RET}
 C {lab_pin.sym} 420 -250 0 1 {name=l14 lab=PC}
@@ -48,7 +41,7 @@ C {lab_pin.sym} 380 20 0 0 {name=l17 lab=RET}
 C {lab_pin.sym} 420 -10 0 1 {name=l18 lab=RBL}
 C {lab_pin.sym} 420 20 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 50 0 1 {name=l20 lab=VSS}
-T {MNK 0.3/0.13: parks RBL at 0 V under RET (only holds it there)} 460 0 0 0 0.15 0.15 {}
+T {MNK 0.3/0.13: parks RBL at 0 V under RET} 460 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -320 0 0 {name=MPS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -320 0 0 {name=l21 lab=CLKB}
 C {lab_pin.sym} 920 -350 0 1 {name=l22 lab=VDD}
@@ -60,40 +53,40 @@ C {lab_pin.sym} 880 -220 0 0 {name=l25 lab=RBL}
 C {lab_pin.sym} 920 -250 0 1 {name=l26 lab=S1}
 C {lab_pin.sym} 920 -220 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 920 -190 0 1 {name=l28 lab=M}
-T {MPS2 1/0.13: sense input: M rises as soon as RBL is a PMOS threshold below VDD; against the keeper NMOS alone (RE still low) that is the skewed, high trip} 960 -240 0 0 0.15 0.15 {}
+T {MPS2 1/0.13: sense input, skewed high trip} 960 -240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 20 0 0 {name=MNS1 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 20 0 0 {name=l29 lab=RBL}
 C {lab_pin.sym} 920 -10 0 1 {name=l30 lab=M}
 C {lab_pin.sym} 920 20 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 50 0 1 {name=l32 lab=S2}
-T {MNS1 0.4/0.13: sense input for a 1: pulls M low when RE rises if RBL is still high} 960 0 0 0 0.15 0.15 {}
+T {MNS1 0.4/0.13: sense input for a 1} 960 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MNS2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 120 0 0 {name=l33 lab=RE}
 C {lab_pin.sym} 920 90 0 1 {name=l34 lab=S2}
 C {lab_pin.sym} 920 120 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 920 150 0 1 {name=l36 lab=VSS}
-T {MNS2 0.4/0.13: read sense enable; two 0.4 um in series beat the keeper PMOS about 8:1} 960 100 0 0 0.15 0.15 {}
+T {MNS2 0.4/0.13: sense enable, beats the keeper 8:1} 960 100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -220 0 0 {name=MOP l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1330 -220 0 0 {name=l37 lab=M}
 C {lab_pin.sym} 1370 -250 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 1370 -220 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1370 -190 0 1 {name=l40 lab=Q}
-T {MOP 1.2/0.13: Q driver into a flip-flop input and 10 fF (11.5 fF): about 0.1 ns at ss_cold} 1410 -240 0 0 0.15 0.15 {}
+T {MOP 1.2/0.13: Q driver, 11.5 fF in 0.1 ns at ss_cold} 1410 -240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 20 0 0 {name=MON l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1330 20 0 0 {name=l41 lab=M}
 C {lab_pin.sym} 1370 -10 0 1 {name=l42 lab=Q}
 C {lab_pin.sym} 1370 20 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1370 50 0 1 {name=l44 lab=VSS}
-T {MON 0.6/0.13: Q pull-down, half of MOP for equal edges} 1410 0 0 0 0.15 0.15 {}
+T {MON 0.6/0.13: half of MOP for equal edges} 1410 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -220 0 0 {name=MKP l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1630 -220 0 0 {name=l45 lab=Q}
 C {lab_pin.sym} 1670 -250 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 1670 -220 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1670 -190 0 1 {name=l48 lab=M}
-T {MKP 0.15/0.5: weak keeper, holds M high (Q = 0) between reads} 1710 -240 0 0 0.15 0.15 {}
+T {MKP 0.15/0.5: weak keeper, M high} 1710 -240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 20 0 0 {name=MKN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1630 20 0 0 {name=l49 lab=Q}
 C {lab_pin.sym} 1670 -10 0 1 {name=l50 lab=M}
 C {lab_pin.sym} 1670 20 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1670 50 0 1 {name=l52 lab=VSS}
-T {MKN 0.15/0.5: weak keeper, holds M low (Q = 1) between reads} 1710 0 0 0 0.15 0.15 {}
+T {MKN 0.15/0.5: weak keeper, M low} 1710 0 0 0 0.15 0.15 {}

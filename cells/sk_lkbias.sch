@@ -4,25 +4,24 @@ K {}
 V {}
 S {}
 E {}
-T {sk_lkbias: gate bias LKB of the canaries' current sinks. A replica of the canary pull-up MP1 (0.15/1.5) at the V_SG of the bias PMOS unit (IBP, 0.27-0.43 V by corner) feeds an NMOS diode of the sink's unit (0.3/2); each canary's MLK mirrors it. So the canary trips where MP1 at V_SG = VRAIL carries twice the replica's current: about V_SG(IBP) + 30-55 mV, 0.32-0.46 V over the five corners, inside the code range and clear of the array's retention voltage.} -700 -560 0 0 0.2 0.2 {}
-T {REG_EN low: IBP is at VDD (sk_bias), so the replicas are off, and MNOFF holds LKB at VSS: the sinks are off.} -700 -480 0 0 0.2 0.2 {}
+T {canary sink bias LKB} -700 -560 0 0 0.2 0.2 {}
 C {ipin.sym} -700 -400 0 0 {name=p1 lab=REG_EN}
 C {ipin.sym} -700 -360 0 0 {name=p2 lab=IBP}
 C {opin.sym} -700 -320 0 0 {name=p3 lab=LKB}
 C {iopin.sym} -700 -280 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -700 -240 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MRP l=1.5u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MRP l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=IBP}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -170 0 1 {name=l4 lab=LKB}
-T {MRP 2 x 0.15/1.5: two replicas of the canary pull-up MP1 (same W, L, orientation) at the bias unit's V_SG; two against one diode set the sink at 2x the replica current, which puts the trip 30-55 mV above V_SG(IBP) and so above 0.30 V at ff_hot (V_SG(IBP) 0.27 V there). 13-45 nA in all by corner (25 nA at tt), within the 100 nA budget} 60 -260 0 0 0.2 0.2 {}
+T {MRP 0.15/1.5: replica of canary MP1; one to one, the sink load on the rail is halved} 60 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MND l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 60 0 0 {name=l5 lab=LKB}
 C {lab_pin.sym} 20 30 0 1 {name=l6 lab=LKB}
 C {lab_pin.sym} 20 60 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 90 0 1 {name=l8 lab=VSS}
-T {MND 0.3/2: the diode, the same unit as every canary's sink MLK, so the mirror ratio is 1 at equal drain voltage; long L keeps DIBL small between the diode (V_DS 0.1-0.3 V) and a sink at 0.3-1.3 V} 60 100 0 0 0.2 0.2 {}
+T {MND 0.3/2: diode, the sink's unit; long L for low DIBL} 60 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -60 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -420 -60 0 0 {name=l9 lab=REG_EN}
 C {lab_pin.sym} -380 -90 0 1 {name=l10 lab=VDD}
@@ -33,10 +32,10 @@ C {lab_pin.sym} -420 60 0 0 {name=l13 lab=REG_EN}
 C {lab_pin.sym} -380 30 0 1 {name=l14 lab=ENB}
 C {lab_pin.sym} -380 60 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -380 90 0 1 {name=l16 lab=VSS}
-T {MPI/MNI: minimum inverter, ENB = not REG_EN} -460 110 0 0 0.2 0.2 {}
+T {MPI/MNI: ENB = !REG_EN} -460 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MNOFF l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 60 0 0 {name=l17 lab=ENB}
 C {lab_pin.sym} 320 30 0 1 {name=l18 lab=LKB}
 C {lab_pin.sym} 320 60 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 320 90 0 1 {name=l20 lab=VSS}
-T {MNOFF 0.15/0.13: REG_EN low holds LKB at VSS; minimum size, L=0.13 for the least off current beside the diode when enabled} 340 100 0 0 0.2 0.2 {}
+T {MNOFF 0.15/0.13: LKB at VSS while REG_EN is low} 340 100 0 0 0.2 0.2 {}

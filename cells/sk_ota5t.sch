@@ -15,13 +15,13 @@ C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=IBP}
 C {lab_pin.sym} 20 -230 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -200 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -170 0 1 {name=l4 lab=TAIL}
-T {MT 6 x 1u/4u: six copies of the bias unit (40 nA at tt): 240 nA tail; long L for a stiff tail at 0.2 V headroom (ss_cold)} 60 -230 0 0 0.2 0.2 {}
+T {MT 6 x 1u/4u: 240 nA tail, stiff at 0.2 V of headroom} 60 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -80 0 0 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 -80 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} -80 -110 0 1 {name=l6 lab=TAIL}
 C {lab_pin.sym} -80 -80 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} -80 -50 0 1 {name=l8 lab=D1}
-T {M1, M2 4u/4u: weak inversion at 120 nA for gm/Id near 25; body at VDD raises |Vth| and so the output ceiling; 16 um2 keeps the tap pole above 1 MHz with the feed-forward cap} -400 -140 0 0 0.2 0.2 {}
+T {M1, M2 4u/4u: weak inversion, gm/Id near 25; body at VDD lifts the ceiling} -400 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -80 0 0 {name=M2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -80 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 120 -110 0 1 {name=l10 lab=TAIL}
@@ -37,5 +37,5 @@ C {lab_pin.sym} 80 60 0 0 {name=l17 lab=D1}
 C {lab_pin.sym} 120 30 0 1 {name=l18 lab=OUT}
 C {lab_pin.sym} 120 60 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 120 90 0 1 {name=l20 lab=VSS}
-T {M3, M4 0.5u/20u: the NMOS with the highest Early voltage (6-10 V) down to 0.3 V of drain, so the gain holds over the pass gate's 0.2-0.5 V range; balanced output 0.30-0.40 V} -400 120 0 0 0.2 0.2 {}
-T {INP (tap) is the non-inverting input: the tap rising lifts OUT and closes the pass PMOS} -400 160 0 0 0.2 0.2 {}
+T {M3, M4 0.5u/20u: highest Early voltage down to 0.3 V of drain} -400 120 0 0 0.2 0.2 {}
+T {INP (tap) is the non-inverting input} -400 160 0 0 0.2 0.2 {}

@@ -4,12 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {sk_rowdec: static 4 -> 16 row decoder with the canary row 16. Inputs are the latched A, CSEL, WE, RE (sk_latch in sk_macro); CLK is the macro clock.} -600 -1000 0 0 0.25 0.25 {}
-T {ENW = CLK & WE & !RET, ENR = CLK & RE & !RET. Predecode (active low): PWBj = !(A1A0 = j & ENW), PRBj = !(A1A0 = j & ENR), QBk = !(A3A2 = k & !CSEL).} -600 -960 0 0 0.2 0.2 {}
-T {Row i = 4k + j: WWLi = NOR(PWBj, QBk), RWLi = NOR(PRBj, QBk). Canary row: WWL16 = NOR(CSELB, ENWB), RWL16 = NOR(CSELB, ENRB).} -600 -930 0 0 0.2 0.2 {}
-T {CSEL high deselects rows 0-15 (every QBk high) and A is ignored; RET high holds ENW, ENR, ENWB-, ENRB-gated lines low: every word line low. 236 devices.} -600 -900 0 0 0.2 0.2 {}
-T {Word-line loads (sk_cell8t, sk_array): WWL 16 cells x 4 access gates 0.15/0.13 plus 11.5 fF of wire, about 25 fF; RWL 16 read-select gates 0.3/0.13 plus 11.5 fF, about 18 fF.} -600 -870 0 0 0.2 0.2 {}
-T {Clock path to a word line: NAND3, INV, NAND3, NOR2 (four gates); the latest input of each gate sits next to its output.} -600 -840 0 0 0.2 0.2 {}
+T {row decoder, rows 0-15 and canary row 16} -600 -1000 0 0 0.25 0.25 {}
+T {row 4k + j: WWL = NOR(PWBj, QBk), RWL = NOR(PRBj, QBk)} -600 -930 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -700 0 0 {name=p1 lab=A3}
 C {ipin.sym} -600 -660 0 0 {name=p2 lab=A2}
 C {ipin.sym} -600 -620 0 0 {name=p3 lab=A1}
@@ -55,13 +51,13 @@ C {opin.sym} 4200 -40 0 0 {name=p42 lab=RWL1}
 C {opin.sym} 4200 -20 0 0 {name=p43 lab=RWL0}
 C {iopin.sym} 4200 40 0 0 {name=p44 lab=VDD}
 C {iopin.sym} 4200 80 0 0 {name=p45 lab=VSS}
-T {--- input inverters ---} 0 -420 0 0 0.2 0.2 {}
+T {INPUT INVERTERS} 0 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MIAP[3:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 lab=A3,A2,A1,A0}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -270 0 1 {name=l4 lab=A3B,A2B,A1B,A0B}
-T {MIAP 0.6/0.13: address complements; each drives two NAND3 gates (about 3 fF)} 60 -320 0 0 0.15 0.15 {}
+T {MIAP 0.6/0.13: two NAND3 each, about 3 fF} 60 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MIAN[3:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -160 0 0 {name=l5 lab=A3,A2,A1,A0}
 C {lab_pin.sym} 20 -190 0 1 {name=l6 lab=A3B,A2B,A1B,A0B}
@@ -73,7 +69,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l9 lab=CSEL}
 C {lab_pin.sym} 20 -30 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l12 lab=CSELB}
-T {MICP 1/0.13: CSELB drives four NAND3 and the two canary NOR2 (about 8 fF)} 60 -20 0 0 0.15 0.15 {}
+T {MICP 1/0.13: CSELB, about 8 fF} 60 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MICN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 140 0 0 {name=l13 lab=CSEL}
 C {lab_pin.sym} 20 110 0 1 {name=l14 lab=CSELB}
@@ -85,20 +81,20 @@ C {lab_pin.sym} -20 300 0 0 {name=l17 lab=RET}
 C {lab_pin.sym} 20 270 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 20 300 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 330 0 1 {name=l20 lab=RETB}
-T {MIRP 0.6/0.13: RETB into the two enable NAND3 (static in a cycle)} 60 280 0 0 0.15 0.15 {}
+T {MIRP 0.6/0.13: RETB, static in a cycle} 60 280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MIRN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 440 0 0 {name=l21 lab=RET}
 C {lab_pin.sym} 20 410 0 1 {name=l22 lab=RETB}
 C {lab_pin.sym} 20 440 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 470 0 1 {name=l24 lab=VSS}
 T {MIRN 0.3/0.13: half the PMOS width} 60 420 0 0 0.15 0.15 {}
-T {--- enables: ENWB = NAND3(CLK, WE, RETB), ENRB = NAND3(CLK, RE, RETB), ENW, ENR their inverses (vectored: index 1 = write, 0 = read) ---} 700 -420 0 0 0.2 0.2 {}
+T {ENABLES ([1] write, [0] read)} 700 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=MEPC[1:0] l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -300 0 0 {name=l25 lab=CLK,CLK}
 C {lab_pin.sym} 720 -330 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 720 -300 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 720 -270 0 1 {name=l28 lab=ENWB,ENRB}
-T {MEPC 1.2/0.13: NAND3 pull-up (CLK); ENWB/ENRB drive an inverter and a canary NOR2 (about 8 fF); rises fast at the falling edge, which closes the word lines} 760 -320 0 0 0.15 0.15 {}
+T {MEPC 1.2/0.13: fast rise closes the word lines} 760 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -160 0 0 {name=MEPE[1:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -160 0 0 {name=l29 lab=WE,RE}
 C {lab_pin.sym} 720 -190 0 1 {name=l30 lab=VDD}
@@ -116,7 +112,7 @@ C {lab_pin.sym} 680 140 0 0 {name=l37 lab=CLK,CLK}
 C {lab_pin.sym} 720 110 0 1 {name=l38 lab=ENWB,ENRB}
 C {lab_pin.sym} 720 140 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 720 170 0 1 {name=l40 lab=EW1,ER1}
-T {MENC 1/0.13: NAND3 pull-down, three in series (1.7x the PMOS for the stack); CLK arrives last, so next to the output} 760 120 0 0 0.15 0.15 {}
+T {MENC 1/0.13: three in series; CLK last, next to the output} 760 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 240 0 0 {name=MENE[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 240 0 0 {name=l41 lab=WE,RE}
 C {lab_pin.sym} 720 210 0 1 {name=l42 lab=EW1,ER1}
@@ -134,14 +130,14 @@ C {lab_pin.sym} 1280 -300 0 0 {name=l49 lab=ENWB,ENRB}
 C {lab_pin.sym} 1320 -330 0 1 {name=l50 lab=VDD}
 C {lab_pin.sym} 1320 -300 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1320 -270 0 1 {name=l52 lab=ENW,ENR}
-T {MEIP 2/0.13: ENW/ENR drive four predecode NAND3 and their wire across the decoder (about 12 fF)} 1360 -320 0 0 0.15 0.15 {}
+T {MEIP 2/0.13: ENW/ENR, about 12 fF} 1360 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -160 0 0 {name=MEIN[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -160 0 0 {name=l53 lab=ENWB,ENRB}
 C {lab_pin.sym} 1320 -190 0 1 {name=l54 lab=ENW,ENR}
 C {lab_pin.sym} 1320 -160 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 1320 -130 0 1 {name=l56 lab=VSS}
 T {MEIN 1/0.13: half the PMOS width} 1360 -180 0 0 0.15 0.15 {}
-T {--- predecode NAND3, vectored [11:0]: PWB3..PWB0 (A1 A0 with ENW), PRB3..PRB0 (A1 A0 with ENR), QB3..QB0 (A3 A2 with CSELB) ---} 1900 -420 0 0 0.2 0.2 {}
+T {PREDECODE ([11:0] PWB3..0, PRB3..0, QB3..0)} 1900 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -300 0 0 {name=MPDA[11:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1880 -300 0 0 {name=l57 lab=A1,A1,A1B,A1B,A1,A1,A1B,A1B,A3,A3,A3B,A3B}
 C {lab_pin.sym} 1920 -330 0 1 {name=l58 lab=VDD}
@@ -159,13 +155,13 @@ C {lab_pin.sym} 1880 -20 0 0 {name=l65 lab=4*ENW,4*ENR,4*CSELB}
 C {lab_pin.sym} 1920 -50 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 1920 -20 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1920 10 0 1 {name=l68 lab=PWB3,PWB2,PWB1,PWB0,PRB3,PRB2,PRB1,PRB0,QB3,QB2,QB1,QB0}
-T {MPDC 1.5/0.13: NAND3 pull-up, enable: PWB/PRB rise at the falling edge into four NOR2 inputs and wire (about 14 fF), closing the word lines early} 1960 -40 0 0 0.15 0.15 {}
+T {MPDC 1.5/0.13: enable, fast rise closes the word lines early} 1960 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 140 0 0 {name=MPDN1[11:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 140 0 0 {name=l69 lab=4*ENW,4*ENR,4*CSELB}
 C {lab_pin.sym} 1920 110 0 1 {name=l70 lab=PWB3,PWB2,PWB1,PWB0,PRB3,PRB2,PRB1,PRB0,QB3,QB2,QB1,QB0}
 C {lab_pin.sym} 1920 140 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1920 170 0 1 {name=l72 lab=PD1W3,PD1W2,PD1W1,PD1W0,PD1R3,PD1R2,PD1R1,PD1R0,PD1Q3,PD1Q2,PD1Q1,PD1Q0}
-T {MPDN1 1/0.13: NAND3 pull-down, enable next to the output (it arrives last); PWB/PRB falling opens the word line: three 1 um in series pull 12 fF (4 NOR2 inputs and wire) in about 60 ps} 1960 120 0 0 0.15 0.15 {}
+T {MPDN1 1/0.13: enable next to the output; opens the word line in 60 ps} 1960 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 240 0 0 {name=MPDN2[11:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1880 240 0 0 {name=l73 lab=A1,A1,A1B,A1B,A1,A1,A1B,A1B,A3,A3,A3B,A3B}
 C {lab_pin.sym} 1920 210 0 1 {name=l74 lab=PD1W3,PD1W2,PD1W1,PD1W0,PD1R3,PD1R2,PD1R1,PD1R0,PD1Q3,PD1Q2,PD1Q1,PD1Q0}
@@ -178,32 +174,32 @@ C {lab_pin.sym} 1920 310 0 1 {name=l78 lab=PD2W3,PD2W2,PD2W1,PD2W0,PD2R3,PD2R2,P
 C {lab_pin.sym} 1920 340 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1920 370 0 1 {name=l80 lab=VSS}
 T {MPDN3 1/0.13: NAND3 pull-down, second address bit} 1960 320 0 0 0.15 0.15 {}
-T {--- word-line drivers NOR2, vectored [31:0]: WWL15..WWL0 = NOR(PWBj, QBk), then RWL15..RWL0 = NOR(PRBj, QBk) ---} 2900 -420 0 0 0.2 0.2 {}
+T {WORD-LINE DRIVERS ([31:0] WWL15..0, RWL15..0)} 2900 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=MWP1[31:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2880 -300 0 0 {name=l81 lab=4*QB3,4*QB2,4*QB1,4*QB0,4*QB3,4*QB2,4*QB1,4*QB0}
 C {lab_pin.sym} 2920 -330 0 1 {name=l82 lab=VDD}
 C {lab_pin.sym} 2920 -300 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 2920 -270 0 1 {name=l84 lab=WM15,WM14,WM13,WM12,WM11,WM10,WM9,WM8,WM7,WM6,WM5,WM4,WM3,WM2,WM1,WM0,RM15,RM14,RM13,RM12,RM11,RM10,RM9,RM8,RM7,RM6,RM5,RM4,RM3,RM2,RM1,RM0}
-T {MWP1 2/0.13: NOR2 pull-up, row-address half (static in a cycle), next to VDD} 2960 -320 0 0 0.15 0.15 {}
+T {MWP1 2/0.13: row address, next to VDD} 2960 -320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -160 0 0 {name=MWP2[31:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2880 -160 0 0 {name=l85 lab=4*(PWB3,PWB2,PWB1,PWB0),4*(PRB3,PRB2,PRB1,PRB0)}
 C {lab_pin.sym} 2920 -190 0 1 {name=l86 lab=WM15,WM14,WM13,WM12,WM11,WM10,WM9,WM8,WM7,WM6,WM5,WM4,WM3,WM2,WM1,WM0,RM15,RM14,RM13,RM12,RM11,RM10,RM9,RM8,RM7,RM6,RM5,RM4,RM3,RM2,RM1,RM0}
 C {lab_pin.sym} 2920 -160 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 2920 -130 0 1 {name=l88 lab=WWL15,WWL14,WWL13,WWL12,WWL11,WWL10,WWL9,WWL8,WWL7,WWL6,WWL5,WWL4,WWL3,WWL2,WWL1,WWL0,RWL15,RWL14,RWL13,RWL12,RWL11,RWL10,RWL9,RWL8,RWL7,RWL6,RWL5,RWL4,RWL3,RWL2,RWL1,RWL0}
-T {MWP2 2/0.13: NOR2 pull-up, clocked half, next to the word line. Two 2 um in series raise WWL (about 25 fF) in 0.30 ns, RWL in 0.24 ns (10-90%, ss_cold)} 2960 -180 0 0 0.15 0.15 {}
+T {MWP2 2/0.13: clocked, WWL up in 0.30 ns at ss_cold} 2960 -180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 0 0 0 {name=MWN1[31:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 0 0 0 {name=l89 lab=4*QB3,4*QB2,4*QB1,4*QB0,4*QB3,4*QB2,4*QB1,4*QB0}
 C {lab_pin.sym} 2920 -30 0 1 {name=l90 lab=WWL15,WWL14,WWL13,WWL12,WWL11,WWL10,WWL9,WWL8,WWL7,WWL6,WWL5,WWL4,WWL3,WWL2,WWL1,WWL0,RWL15,RWL14,RWL13,RWL12,RWL11,RWL10,RWL9,RWL8,RWL7,RWL6,RWL5,RWL4,RWL3,RWL2,RWL1,RWL0}
 C {lab_pin.sym} 2920 0 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 2920 30 0 1 {name=l92 lab=VSS}
-T {MWN1 0.5/0.13: NOR2 pull-down, row address; holds the unselected word lines at 0 V} 2960 -20 0 0 0.15 0.15 {}
+T {MWN1 0.5/0.13: holds the unselected word lines at 0 V} 2960 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 140 0 0 {name=MWN2[31:0] l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 140 0 0 {name=l93 lab=4*(PWB3,PWB2,PWB1,PWB0),4*(PRB3,PRB2,PRB1,PRB0)}
 C {lab_pin.sym} 2920 110 0 1 {name=l94 lab=WWL15,WWL14,WWL13,WWL12,WWL11,WWL10,WWL9,WWL8,WWL7,WWL6,WWL5,WWL4,WWL3,WWL2,WWL1,WWL0,RWL15,RWL14,RWL13,RWL12,RWL11,RWL10,RWL9,RWL8,RWL7,RWL6,RWL5,RWL4,RWL3,RWL2,RWL1,RWL0}
 C {lab_pin.sym} 2920 140 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 2920 170 0 1 {name=l96 lab=VSS}
-T {MWN2 0.8/0.13: NOR2 pull-down, clocked; closes the word line at the falling edge in 0.17 ns (90-10%, ss_cold), well before the latches reopen} 2960 120 0 0 0.15 0.15 {}
-T {--- canary row 16, vectored [1:0]: WWL16 = NOR(CSELB, ENWB), RWL16 = NOR(CSELB, ENRB) ---} 2900 300 0 0 0.2 0.2 {}
+T {MWN2 0.8/0.13: closes the word line in 0.17 ns at ss_cold} 2960 120 0 0 0.15 0.15 {}
+T {CANARY ROW ([1:0] WWL16, RWL16)} 2900 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 420 0 0 {name=MCP1[1:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2880 420 0 0 {name=l97 lab=CSELB,CSELB}
 C {lab_pin.sym} 2920 390 0 1 {name=l98 lab=VDD}
@@ -215,7 +211,7 @@ C {lab_pin.sym} 2880 560 0 0 {name=l101 lab=ENWB,ENRB}
 C {lab_pin.sym} 2920 530 0 1 {name=l102 lab=WM16,RM16}
 C {lab_pin.sym} 2920 560 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 2920 590 0 1 {name=l104 lab=WWL16,RWL16}
-T {MCP2 2/0.13: as MWP2; the canary row is one gate earlier on the clock path (ENWB, ENRB)} 2960 540 0 0 0.15 0.15 {}
+T {MCP2 2/0.13: as MWP2} 2960 540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 700 0 0 {name=MCN1[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 700 0 0 {name=l105 lab=CSELB,CSELB}
 C {lab_pin.sym} 2920 670 0 1 {name=l106 lab=WWL16,RWL16}

@@ -12,11 +12,11 @@ C {ipin.sym} -900 -340 0 0 {name=p5 lab=CODE0}
 C {opin.sym} -900 -300 0 0 {name=p6 lab=TAP}
 C {iopin.sym} -900 -260 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -900 -220 0 0 {name=p8 lab=VSS}
-T {rhigh string VRAIL-T1-...-T15-VSS, all 0.5 um wide: the resistance below tap c is R_total x 0.25/(0.25 + 0.03 c), so TAP = VREF sets VRAIL = 0.25 V + 30 mV x c; tap 0 is VRAIL itself. R_total 4.1 Mohm at tt: 172 nA at code 15 (229 nA at bcs, 27 C). Segment lengths from R_seg = R_total x 0.25 x (1/V(c) - 1/V(c+1)).} -900 -180 0 0 0.2 0.2 {}
+T {rhigh string, 0.5 um wide, 4.1 Mohm at tt} -900 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -600 -520 0 0 {name=R0 w=0.5e-6 l=134.70e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 -550 0 0 {name=l1 lab=VRAIL}
 C {lab_pin.sym} -600 -490 0 0 {name=l2 lab=T1}
-T {R0 134.70u: 0.107 R_total, V(0)-V(1)} -580 -530 0 0 0.2 0.2 {}
+T {R0 134.70u: tap 0 to tap 1} -580 -530 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -600 -420 0 0 {name=R1 w=0.5e-6 l=108.61e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -600 -450 0 0 {name=l3 lab=T1}
 C {lab_pin.sym} -600 -390 0 0 {name=l4 lab=T2}
@@ -76,7 +76,7 @@ T {R14 20.01u: tap 14 to tap 15} -280 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} -300 180 0 0 {name=RB w=0.5e-6 l=449.26e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 150 0 0 {name=l31 lab=T15}
 C {lab_pin.sym} -300 210 0 0 {name=l32 lab=VSS}
-T {RB 449.26u: 0.357 R_total below tap 15 (0.25/0.70)} -280 170 0 0 0.2 0.2 {}
+T {RB 449.26u: below tap 15} -280 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MIP[3:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -500 0 0 {name=l33 lab=CODE3,CODE2,CODE1,CODE0}
 C {lab_pin.sym} 20 -530 0 1 {name=l34 lab=VDD}
@@ -87,7 +87,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l37 lab=CODE3,CODE2,CODE1,CODE0}
 C {lab_pin.sym} 20 -430 0 1 {name=l38 lab=C3B,C2B,C1B,C0B}
 C {lab_pin.sym} 20 -400 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 -370 0 1 {name=l40 lab=VSS}
-T {MIP/MIN: minimum inverters, CiB = not CODEi, for the tree's complementary gates} 60 -450 0 0 0.2 0.2 {}
+T {MIP/MIN: CiB = !CODEi} 60 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MS0[15:0] l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l41 lab=CODE0,C0B,CODE0,C0B,CODE0,C0B,CODE0,C0B,CODE0,C0B,CODE0,C0B,CODE0,C0B,CODE0,C0B}
 C {lab_pin.sym} 20 -230 0 1 {name=l42 lab=A7,A7,A6,A6,A5,A5,A4,A4,A3,A3,A2,A2,A1,A1,A0,A0}
@@ -108,4 +108,4 @@ C {lab_pin.sym} -20 220 0 0 {name=l53 lab=CODE3,C3B}
 C {lab_pin.sym} 20 190 0 1 {name=l54 lab=TAP,TAP}
 C {lab_pin.sym} 20 220 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 250 0 1 {name=l56 lab=E1,E0}
-T {MS0-MS3 0.3u/0.5u: binary tree, CODE0 picks within tap pairs, CODE3 last. The taps sit at 0.25 V, so NMOS pass them at any corner; the tree carries no DC current, so its on-resistance costs nothing; L=0.5u keeps the off switches' leakage into the taps to a fraction of a mV at ff_hot} 60 180 0 0 0.2 0.2 {}
+T {MS0-MS3 0.3u/0.5u: tap tree, CODE3 last; L=0.5u for little leakage into the taps} 60 180 0 0 0.2 0.2 {}

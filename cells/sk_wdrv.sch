@@ -4,10 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sk_wdrv: one column's write driver. WBL = D, WBLB = !D while CLK and WE are high and RET is low; otherwise both bitlines are held at 0 V (idle cycles, reads, the calibration dwell and sleep: R2).} -340 -620 0 0 0.2 0.2 {}
-T {Two NOR3 gates, NOR3(!D, ENB, RET) and NOR3(D, ENB, RET), sharing their RET and ENB pull-up PMOS; ENB = NAND(CLK, WE).} -340 -590 0 0 0.2 0.2 {}
-T {Writes are done by the bitline at 0 V through the cell's access stack (it was parked there already); the other bitline rises through three PMOS in series.} -340 -560 0 0 0.2 0.2 {}
-T {In sk_macro, CLK is the latch clock (the macro clock with its falling edge delayed), so the bitlines hold the data until the word line has fallen.} -340 -530 0 0 0.2 0.2 {}
+T {write driver: WBL = D, WBLB = !D while CLK, WE and !RET} -340 -620 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=D}
 C {ipin.sym} -300 -60 0 0 {name=p2 lab=WE}
 C {ipin.sym} -300 -20 0 0 {name=p3 lab=CLK}
@@ -21,7 +18,7 @@ C {lab_pin.sym} -20 -220 0 0 {name=l1 lab=CLK}
 C {lab_pin.sym} 20 -250 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -220 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -190 0 1 {name=l4 lab=ENB}
-T {MEP1 0.3/0.13: NAND pull-up (CLK); ENB drives 3 gates, about 3 fF; small, as CLK is the shared LCLK} 60 -240 0 0 0.15 0.15 {}
+T {MEP1 0.3/0.13: small, CLK is the shared LCLK} 60 -240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -220 0 0 {name=MEP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -220 0 0 {name=l5 lab=WE}
 C {lab_pin.sym} 320 -250 0 1 {name=l6 lab=VDD}
@@ -33,7 +30,7 @@ C {lab_pin.sym} -20 20 0 0 {name=l9 lab=CLK}
 C {lab_pin.sym} 20 -10 0 1 {name=l10 lab=ENB}
 C {lab_pin.sym} 20 20 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 50 0 1 {name=l12 lab=E1}
-T {MEN1 0.4/0.13: NAND pull-down (CLK), two in series: ENB falls in one gate delay and opens the drive} 60 0 0 0 0.15 0.15 {}
+T {MEN1 0.4/0.13: ENB falls in one gate delay} 60 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MEN2 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 120 0 0 {name=l13 lab=WE}
 C {lab_pin.sym} 20 90 0 1 {name=l14 lab=E1}
@@ -45,7 +42,7 @@ C {lab_pin.sym} 580 -220 0 0 {name=l17 lab=D}
 C {lab_pin.sym} 620 -250 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 620 -220 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 620 -190 0 1 {name=l20 lab=DB}
-T {MDP 0.5/0.13: data inverter; DB drives MPB and MNB1, about 3 fF} 660 -240 0 0 0.15 0.15 {}
+T {MDP 0.5/0.13: data inverter, about 3 fF} 660 -240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 20 0 0 {name=MDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 20 0 0 {name=l21 lab=D}
 C {lab_pin.sym} 620 -10 0 1 {name=l22 lab=DB}
@@ -57,7 +54,7 @@ C {lab_pin.sym} 980 -420 0 0 {name=l25 lab=RET}
 C {lab_pin.sym} 1020 -450 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 1020 -420 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1020 -390 0 1 {name=l28 lab=T1}
-T {MPR 2/0.13: shared pull-up, off under RET. Three 2 um PMOS in series raise a bitline (about 12 fF) in 0.26 ns (10-90%) at ss_cold} 1060 -440 0 0 0.15 0.15 {}
+T {MPR 2/0.13: off under RET; three in series raise a bitline in 0.26 ns at ss_cold} 1060 -440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -320 0 0 {name=MPE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -320 0 0 {name=l29 lab=ENB}
 C {lab_pin.sym} 1020 -350 0 1 {name=l30 lab=T1}
@@ -81,7 +78,7 @@ C {lab_pin.sym} 980 20 0 0 {name=l41 lab=DB}
 C {lab_pin.sym} 1020 -10 0 1 {name=l42 lab=WBL}
 C {lab_pin.sym} 1020 20 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 50 0 1 {name=l44 lab=VSS}
-T {MNB1 0.6/0.13: holds WBL at 0 V while writing a 0: the cell's 1 node sinks a few uA through its access stack, so tens of mV at most} 1060 0 0 0 0.15 0.15 {}
+T {MNB1 0.6/0.13: holds WBL at 0 V while writing a 0} 1060 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 120 0 0 {name=MNB2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=l45 lab=ENB}
 C {lab_pin.sym} 1020 90 0 1 {name=l46 lab=WBL}

@@ -1,41 +1,13 @@
-// sk_ctrl: calibration search, sleep and wake sequencer, and port mux of sweep-keep.
-//
-// At power-up (cal_en high after reset) the rail cap is charged towards V(15) by
-// charge sharing: the header charges the array's rail to VDD with the cap out, then
-// the header opens and the cap is switched in, PUMP_N times (the regulator alone
-// could not charge the cap in time at ss_cold, docs/notes/ctrl-precharge.md); then
-// the regulator at code 15 with the bleed on brings rail and cap to V(15), so the
-// first step starts from V(15) and not from VDD. Then the canary word is written at
-// full supply with the cap out, and the rail steps down from code 15 to code 0. Each step: RET on, header off,
-// the rail cap in, the regulator at the code with the bleed on (descent), bleed
-// off (settle), dwell; then cap out, header on, RET off, one precharge cycle, and
-// a read of the canary row. The first mismatch is the trip: trip_code = c,
-// cal_code = min(15, c + guard). No flip down to code 0: cal_under and
-// cal_code = max(0, guard - 1). A flip at code 15: cal_over, and sleep keeps the
-// header on (the rail stays at full supply). Either way the canary row is then
-// written to the complement of the canary word (its strong state, in which its
-// leakers draw nothing) before cal_done and ready rise.
-//
-// The macro is clocked only on accesses: m_clk is high for one cycle of clk per
-// access, with address, data and enables set up in the cycle before while m_clk is
-// low (the macro's input latches are transparent then). Q is sampled on the
-// falling edge of clk half a cycle after m_clk has fallen: the macro's output
-// latch holds Q while its clock is low, so the sample holds for any delay of the
-// controls up to a cycle (docs/notes/chip-cosim-time-step.md).
-//
-// Counts are in cycles of clk (50 MHz in the chip bench) and are sized at the
-// slowest corner; the sequences are those of the architecture's "Sequences".
+// Calibration search, sleep and wake sequencer, and port mux of the sweep-keep macro.
 `timescale 1ns/1ps
 module sk_ctrl #(
-    parameter int PUMP_N     = 14,  // power-up: charge-sharing pulses, header to rail cap
-    parameter int PUMP_ON_N  = 2,   // header on, cap out: the rail (array only) to VDD
-    parameter int PUMP_SHR_N = 10,  // header off, cap in: the rail shares its charge (R_z x C)
-    parameter int PRE_DESC_N = 250, // then the regulator at code 15 with the bleed on
-    parameter int DESC_N   = 100, // descent with the bleed on
-    parameter int SETTLE_N = 50,  // bleed off, rail settles within 5 mV
-    parameter int DWELL_N  = 50,  // retention at the step's code
-    parameter int HDR_N    = 3,   // header on to RET off (rail back at full supply)
-    parameter int WAKE_N   = 2,   // RET off to ready
+    parameter int PUMP_N     = 14,  // power-up charge-sharing pulses
+    parameter int PUMP_ON_N  = 2,   // header on, cap out
+    parameter int PUMP_SHR_N = 10,  // header off, cap in
+    parameter int PRE_DESC_N = 250, // regulator at code 15 before the canary write
+    parameter int DESC_N   = 100, // step or sleep descent
+    parameter int SETTLE_N = 50,  // sleep: bleed off to hold
+    parameter int DWELL_N  = 100, // step: retention at the step's code
     parameter logic [15:0] CANARY_WORD = 16'hFFFF // the canaries' weak state is 1
 ) (
     input  logic        clk,
@@ -74,36 +46,32 @@ module sk_ctrl #(
 );
     typedef enum logic [4:0] {
         IDLE,       // after reset, waiting for cal_en
-        PRE_COFF,   // pump: cap out, header off (break before the header makes)
+        PRE_COFF,   // pump: cap out, header off
         PRE_HDR,    // pump: header on, cap out
-        PRE_HOFF,   // pump: header off, cap out (break before the cap switch makes)
+        PRE_HOFF,   // pump: header off, cap out
         PRE_SHR,    // pump: header off, cap in
         PRE_DESC,   // regulator at code 15, bleed on
-        PRE_SETTLE, // bleed off
-        CW_HDR,     // cap out, header on, rail to full supply
-        CW_SET,     // canary write: address and data set up, m_clk low
+        CW_COFF,    // cap out
+        CW_SET,     // header on, canary write set up
         CW_CLK,     // canary write: m_clk high
-        ST_RET,     // step: RET on, word lines low
-        ST_DESC,    // step: header off, cap in, bleed on at code c
-        ST_SETTLE,  // step: bleed off
+        ST_RET,     // step: RET on
+        ST_DESC,    // step: header off, cap in, regulator at code c
         ST_DWELL,   // step: retention at V(c)
-        ST_CAPOFF,  // step: cap out (break before the header makes)
-        ST_HDR,     // step: header on
-        ST_PCH,     // step: RET off, one precharge cycle, read set up
+        ST_CAPOFF,  // step: cap out
+        ST_HDR,     // step: header on, RET off, read set up
         ST_RD,      // step: m_clk high, canary row read
         ST_TAKE,    // step: m_clk low, Q sampled on the falling edge
         ST_CHK,     // step: compare the canary word
         PK_SET,     // park: canary row written to the complement of its weak state
         PK_CLK,     // park: m_clk high
+        PK_BLOFF,   // park: bleed off, search done
         ACT,        // active: user accesses
         ACC_CLK,    // user access: m_clk high
         ACC_TAKE,   // user access: m_clk low, Q sampled on the falling edge
         SL_DESC,    // sleep: descent to cal_code
         SL_SETTLE,  // sleep: bleed off
         SL_HOLD,    // sleep: hold until wake
-        WK_CAPOFF,  // wake: cap out
-        WK_HDR,     // wake: header on
-        WK_RDY      // wake: RET off, ready after WAKE_N
+        WK_CAPOFF   // wake: cap out
     } state_t;
 
     state_t      st;
@@ -137,11 +105,9 @@ module sk_ctrl #(
             if (sleep) sleep_pend <= 1'b1;
             q_take <= 1'b0;
             case (st)
-            // One switch at a time in the pump: the regulator's bias starts a cycle
-            // before the first header pulse, the header opens a cycle before the cap
-            // switch closes, and the cap switch opens a cycle before the header
-            // closes, as at each step's end and at wake (design note "Chip bench:
-            // NaN at a logic edge stops the non-typical corners").
+            // POWER-UP PUMP
+            // The header and the cap switch are never closed together: one switch
+            // a cycle, so the header never charges the cap through a closing switch.
             IDLE: if (cal_en) begin
                 st <= PRE_COFF; cnt <= '0; pump <= '0; c <= 4'd15;
                 m_reg_en <= 1'b1; m_code <= 4'd15; m_bleed_en <= 1'b0; m_cap_en <= 1'b0;
@@ -160,40 +126,38 @@ module sk_ctrl #(
                     st <= PRE_COFF; m_cap_en <= 1'b0;
                 end
             end else cnt <= cnt + 1'b1;
+
+            // CANARY WRITE
+            // The bleed stays on from here to the end of the search: it and the big
+            // pass segment carry the canaries' sinks through every step.
             PRE_DESC: if (cnt == PRE_DESC_N - 1) begin
-                st <= PRE_SETTLE; cnt <= '0; m_bleed_en <= 1'b0;
+                st <= CW_COFF; cnt <= '0; m_cap_en <= 1'b0;
             end else cnt <= cnt + 1'b1;
-            PRE_SETTLE: if (cnt == SETTLE_N - 1) begin
-                st <= CW_HDR; cnt <= '0; m_cap_en <= 1'b0; m_hdr_en <= 1'b1;
-            end else cnt <= cnt + 1'b1;
-            CW_HDR: if (cnt == HDR_N - 1) begin
-                st <= CW_SET; cnt <= '0;
+            CW_COFF: begin
+                st <= CW_SET; m_hdr_en <= 1'b1;
                 m_ret <= 1'b0; m_csel <= 1'b1; m_we <= 1'b1; m_re <= 1'b0; m_d <= CANARY_WORD;
-            end else cnt <= cnt + 1'b1;
+            end
             CW_SET: begin st <= CW_CLK; m_clk <= 1'b1; end
             CW_CLK: begin st <= ST_RET; m_clk <= 1'b0; m_we <= 1'b0; m_csel <= 1'b0; m_ret <= 1'b1; end
+
+            // SEARCH STEP
             ST_RET: begin
                 st <= ST_DESC; cnt <= '0;
-                m_hdr_en <= 1'b0; m_cap_en <= 1'b1; m_code <= c; m_bleed_en <= 1'b1;
+                m_hdr_en <= 1'b0; m_cap_en <= 1'b1; m_code <= c;
             end
             ST_DESC: if (cnt == DESC_N - 1) begin
-                st <= ST_SETTLE; cnt <= '0; m_bleed_en <= 1'b0;
-            end else cnt <= cnt + 1'b1;
-            ST_SETTLE: if (cnt == SETTLE_N - 1) begin
                 st <= ST_DWELL; cnt <= '0;
             end else cnt <= cnt + 1'b1;
-            // The cap is switched out one cycle before the header turns on, so the
-            // header never charges the rail cap through the closing CAP_EN switch
-            // (docs/notes/ctrl-break-before-make.md).
             ST_DWELL: if (cnt == DWELL_N - 1) begin
                 st <= ST_CAPOFF; cnt <= '0; m_cap_en <= 1'b0;
             end else cnt <= cnt + 1'b1;
-            ST_CAPOFF: begin st <= ST_HDR; m_hdr_en <= 1'b1; end
-            ST_HDR: if (cnt == HDR_N - 1) begin
-                st <= ST_PCH; cnt <= '0;
+            // RET falls with the header: the precharge runs while the rail comes up,
+            // and the read's word line opens a cycle later.
+            ST_CAPOFF: begin
+                st <= ST_HDR; m_hdr_en <= 1'b1;
                 m_ret <= 1'b0; m_csel <= 1'b1; m_re <= 1'b1; m_we <= 1'b0;
-            end else cnt <= cnt + 1'b1;
-            ST_PCH: begin st <= ST_RD; m_clk <= 1'b1; end
+            end
+            ST_HDR:  begin st <= ST_RD; m_clk <= 1'b1; end
             ST_RD:   begin st <= ST_TAKE; m_clk <= 1'b0; m_re <= 1'b0; m_csel <= 1'b0; q_take <= 1'b1; end
             ST_TAKE: st <= ST_CHK;
             ST_CHK: begin
@@ -211,14 +175,15 @@ module sk_ctrl #(
                     c <= c - 1'b1; m_ret <= 1'b1; st <= ST_RET;
                 end
             end
-            // The canaries are parked in their strong state (the complement of the
-            // canary word) once the search is over: their leakers draw no current
-            // while they hold it, so sleep sees the array's retention current alone.
+
+            // PARK
+            // The canaries hold the complement of the canary word from here on: their
+            // sinks then draw nothing, so sleep sees the array's own current.
             PK_SET: begin st <= PK_CLK; m_clk <= 1'b1; end
-            PK_CLK: begin
-                m_clk <= 1'b0; m_we <= 1'b0; m_csel <= 1'b0;
-                cal_done <= 1'b1; ready <= 1'b1; st <= ACT;
-            end
+            PK_CLK: begin st <= PK_BLOFF; m_clk <= 1'b0; m_we <= 1'b0; m_csel <= 1'b0; end
+            PK_BLOFF: begin st <= ACT; m_bleed_en <= 1'b0; cal_done <= 1'b1; ready <= 1'b1; end
+
+            // ACTIVE
             ACT: begin
                 if (we || re) begin
                     st <= ACC_CLK; ready <= 1'b0; acc_rd <= re & ~we;
@@ -244,6 +209,8 @@ module sk_ctrl #(
                 if (acc_rd) dout <= q_s;
                 st <= ACT; ready <= 1'b1;
             end
+
+            // SLEEP AND WAKE
             SL_DESC: if (wake) begin
                 st <= WK_CAPOFF; cnt <= '0; m_bleed_en <= 1'b0; m_cap_en <= 1'b0;
             end else if (cnt == DESC_N - 1) begin
@@ -257,13 +224,11 @@ module sk_ctrl #(
             SL_HOLD: if (wake) begin
                 st <= WK_CAPOFF; cnt <= '0; m_cap_en <= 1'b0;
             end
-            WK_CAPOFF: begin st <= WK_HDR; m_hdr_en <= 1'b1; end
-            WK_HDR: if (cnt == HDR_N - 1) begin
-                st <= WK_RDY; cnt <= '0; m_ret <= 1'b0;
-            end else cnt <= cnt + 1'b1;
-            WK_RDY: if (cnt == WAKE_N - 1) begin
-                st <= ACT; cnt <= '0; ready <= 1'b1;
-            end else cnt <= cnt + 1'b1;
+            // The header restores the rail within 11 ns at ss_cold; the first access
+            // opens its word line two cycles later.
+            WK_CAPOFF: begin
+                st <= ACT; m_hdr_en <= 1'b1; m_ret <= 1'b0; ready <= 1'b1;
+            end
             default: st <= IDLE;
             endcase
         end

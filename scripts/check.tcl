@@ -1,8 +1,4 @@
 #!/usr/bin/env tclsh
-# check.tcl: `signoff run`, whole, on every configuration in signoff/ (each *.toml
-# that is not a limits file). Prints one line 'check: CONFIG: VERDICT' a run and
-# exits non-zero unless every run ends in SIGNOFF PASS or SIGNOFF OPEN (all that
-# failed is on signoff/pending). Each run's whole output is in build/check-NAME.log.
 set root [file normalize [file dirname [info script]]/..]
 cd $root
 set configs [lsearch -all -inline -not -glob [lsort [glob -nocomplain signoff/*.toml]] *.limits.toml]
@@ -14,6 +10,7 @@ foreach c $configs {
     set rc [catch {exec signoff run $c |& tee $log >@stdout} msg]
     if {[catch {set f [open $log]; set text [string trim [read $f]]; close $f}]} { set text "signoff did not run: $msg" }
     set last [lindex [split $text \n] end]
+    # OPEN passes: everything that failed is listed on signoff/pending
     if {$rc || ![regexp {^SIGNOFF (PASS|OPEN)} $last]} { set bad 1 }
     puts "check: $c: $last"
 }

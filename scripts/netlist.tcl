@@ -1,7 +1,4 @@
 #!/usr/bin/env tclsh
-# netlist.tcl: every xschem leaf in cells/ to a SPICE subcircuit in build/netlist/,
-# then the drawn core's netlist (spice/sk_array.spice with its two leaf cells).
-# Fails on any missing symbol (xschem writes 'IS MISSING' in place of a device).
 set root [file normalize [file dirname [info script]]/..]
 cd $root
 if {![info exists ::env(PDK_ROOT)]} { puts stderr "netlist: PDK_ROOT is not set"; exit 1 }
@@ -14,6 +11,8 @@ set out build/netlist
 file mkdir $out
 set only [lrange $argv 0 end]
 set fail 0
+
+# XSCHEM LEAVES
 foreach sch [lsort [glob -nocomplain cells/*.sch]] {
     set cell [file rootname [file tail $sch]]
     if {[llength $only] && [lsearch $only $cell] < 0} continue
@@ -26,6 +25,7 @@ foreach sch [lsort [glob -nocomplain cells/*.sch]] {
     if {![file exists $out/$cell.spice]} {
         puts stderr "netlist: $cell: xschem wrote no netlist\n$msg"; set fail 1; continue
     }
+    # xschem writes 'IS MISSING' in place of a device whose symbol it cannot find
     set f [open $out/$cell.spice]; set text [read $f]; close $f
     if {[string first "IS MISSING" $text] >= 0} {
         puts stderr "netlist: $cell: a symbol is missing"; set fail 1; continue
@@ -35,7 +35,8 @@ foreach sch [lsort [glob -nocomplain cells/*.sch]] {
     }
     puts "netlist: $cell"
 }
-# The drawn core: hand-written rows and array above the two xschem leaves.
+
+# DRAWN CORE
 if {[file exists spice/sk_array.spice] && ([llength $only] == 0 || [lsearch $only sk_array] >= 0)} {
     set o [open $out/sk_array.spice w]
     puts $o "* sk_array: spice/sk_array.spice with its leaf cells; written by scripts/netlist.tcl"

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# rtl.tcl: compile the chip bench's co-simulated logic (sk_ctrl and its port's user)
-# for d_cosim with Icarus: build/rtl/sk_chip_host, loaded by tb/chip.sp.
 set root [file normalize [file dirname [info script]]/..]
 cd $root
 file mkdir build/rtl

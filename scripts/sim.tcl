@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# sim.tcl BENCH CORNER: one bench at one corner, as signoff simulates it.
 lassign $argv bench corner
 if {$bench eq "" || $corner eq ""} { puts stderr "usage: sim.tcl BENCH CORNER"; exit 2 }
 set root [file normalize [file dirname [info script]]/..]

@@ -1,12 +1,11 @@
 #!/usr/bin/env tclsh
-# test.tcl: the project's tests, as CI runs them: every tests/test_*.tcl (the
-# measurement code's own tests), then `signoff run`, whole, on each configuration
-# (scripts/check.tcl), which counts as one test each. Ends with 'N passed, N failed'.
 set root [file normalize [file dirname [info script]]/..]
 cd $root
 file mkdir build
 set passed 0
 set failed 0
+
+# MEASUREMENT CODE TESTS
 foreach t [lsort [glob -nocomplain tests/test_*.tcl]] {
     puts "test: $t"
     set rc [catch {exec tclsh $t 2>@1} out]
@@ -18,13 +17,15 @@ foreach t [lsort [glob -nocomplain tests/test_*.tcl]] {
         puts "test: $t ended without its counts"; incr failed
     }
 }
-# The open items, printed whole: every figure not met and every part not built yet.
+
+# OPEN ITEMS
 if {[file exists signoff/pending]} {
     set f [open signoff/pending]; set text [read $f]; close $f
     puts "test: open items (signoff/pending):"
     foreach line [split $text \n] { if {[string trim $line] ne "" && ![string match "#*" [string trim $line]]} { puts "  $line" } }
 }
-# signoff run on each configuration: one test a configuration
+
+# SIGNOFF RUNS, ONE TEST EACH
 set rc [catch {exec tclsh scripts/check.tcl |& tee build/check.log >@stdout} msg]
 if {[catch {set f [open build/check.log]; set text [read $f]; close $f}]} {
     puts "test: the check did not run: $msg"; set text ""

@@ -1,70 +1,62 @@
 sweep-keep chip bench: sk_macro and sk_ctrl (d_cosim, Icarus) from reset
-* Calibration, a 16-word write at full supply (the last word complements the
-* canary columns), sleep, a 5 us hold at the calibrated rail, wake, read back of
-* all 16 words; then sleep again with the bench clock stopped until the array's
-* rail current settles. The digital side is tb/sk_chip_host.sv (sk_ctrl and the
-* user of its port), built by `make rtl` into build/rtl/sk_chip_host. Figures come
-* from tb/chip_post.tcl, which reads the CHIPLOG lines of this run's log and
-* chip_wave.txt written below.
 
 .include $ROOT/spice/sk_regulator.spice
 .include $ROOT/spice/sk_macro.spice
 
-* ---- bench parts (not IP): buffers from the logic's bridges into the macro pins,
-* ---- and the load on each Q pin
-* Two inverters: the first a minimum gate that the bridge drives through 500 ohm,
-* the second 4x, so the macro pins see a real gate's edge and drive.
+* BENCH PARTS
+* input buffer: minimum inverter, then 4x
 .subckt tb_buf in out vdd vss
 XMP1 n1 in vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMN1 n1 in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMP2 out n1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 m=1
 XMN2 out n1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 .ends
-* A flip-flop's data input (a minimum inverter) plus 10 fF of wire on each Q.
+* Q load: flip-flop data input and 10 fF of wire
 .subckt tb_qload q vdd vss
 XMP q_n q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMN q_n q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 Cw q vss 10f
 .ends
 
-* ---- supplies and reference
-* Power-up: VDD ramps from 0 V in 100 ns and the run starts from all nodes at 0 V
-* (uic); the array's cells come up in whatever state they fall into, as on a chip.
+* SUPPLIES AND REFERENCE
+* The run starts from all nodes at 0 V (uic), so the cells power up in whatever state they fall into.
 Vdd vdd 0 pwl(0 0 100n {vdd})
-* VREF 0.25 V from the bench through 20 kohm (a bandgap divider's output)
+* VREF through 20 kohm, as from a bandgap divider
 Vref vref_s 0 0.25
 Rref vref_s vref 20k
 
-* ---- the logic's clock: 50 MHz, digital inside XSPICE, gated off by the host's
-* ---- clk_stop once the final sleep has started
+* LOGIC CLOCK
+* 50 MHz, gated off by clk_stop in the final sleep
 Vcntl cntl 0 0
 aosc cntl clk_osc osc50
 .model osc50 d_osc cntl_array=[-1 1] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=180
 + rise_delay=1e-12 fall_delay=1e-12
 aclkg [clk_osc ~clk_stop] clk and2
 .model and2 d_and(rise_delay=1e-12 fall_delay=1e-12)
+* done rises 8 us after the clock stops, when the sleep current has settled
+adone [clk_stop] [done] dac_done
+.model dac_done dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=8u t_fall=1n)
+Rdone done 0 1meg
 
-* ---- reset: low for the first 200 ns
+* RESET
 Vrst rst_s 0 pwl(0 0 200n 0 200.2n {vdd})
 Rrst rst_s rst_a 1k
 Crst rst_a 0 5f
 arst [rst_a] [rst_n] adc_in
 .model adc_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1e-12 fall_delay=1e-12)
 
-* ---- the logic (one input vector; two output vectors, see sk_chip_host.sv)
+* LOGIC
 adut [clk rst_n dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0]
 + [clk_stop g_clk g_a3 g_a2 g_a1 g_a0 g_csel g_we g_re g_ret g_hdr g_reg g_bleed g_cap
 +  g_c3 g_c2 g_c1 g_c0 g_d15 g_d14 g_d13 g_d12 g_d11 g_d10 g_d9 g_d8 g_d7 g_d6 g_d5 g_d4
 +  g_d3 g_d2 g_d1 g_d0] ctrl
-* delay: the logic's outputs reach the bridges 19.9 ns after the clock edge that
-* makes them, one step limit later, so the co-simulation never has to cut back an
-* analog step that it has already run past (docs/notes/chip-cosim-time-step.md).
+* The outputs leave 19.9 ns after their clock edge, just under the 20 ns step limit, so the
+* co-simulation never cuts back an analog step it has run past (see 'Chip bench: "time reversal" from the d_cosim shim').
 .model ctrl d_cosim delay=19.9e-9 simulation="ivlng" sim_args=["$ROOT/build/rtl/sk_chip_host"]
 
-* ---- bridges out. Every output change first reaches a guard bridge (loaded by 1 Mohm
-* only) at once, and the macro's bridge 0.5 ns later through a digital buffer, so each of
-* the macro's input edges starts 0.3-0.5 ns after an analog breakpoint and the solver
-* comes to it in short steps (docs/notes/chip-edge-nan.md).
+* BRIDGES OUT
+* Each output reaches a guard bridge at once and the macro 0.5 ns later, so the solver comes to
+* every macro input edge in short steps (see 'Chip bench: NaN at a logic edge stops the run').
 aguard [g_clk g_a3 g_a2 g_a1 g_a0 g_csel g_we g_re g_ret g_hdr g_reg g_bleed g_cap g_c3 g_c2 g_c1 g_c0 g_d15 g_d14 g_d13 g_d12 g_d11 g_d10 g_d9 g_d8 g_d7 g_d6 g_d5 g_d4 g_d3 g_d2 g_d1 g_d0]
 + [z_clk z_a3 z_a2 z_a1 z_a0 z_csel z_we z_re z_ret z_hdr z_reg z_bleed z_cap z_c3 z_c2 z_c1 z_c0 z_d15 z_d14 z_d13 z_d12 z_d11 z_d10 z_d9 z_d8 z_d7 z_d6 z_d5 z_d4 z_d3 z_d2 z_d1 z_d0] dac_out
 Rz_clk z_clk 0 1meg
@@ -134,7 +126,7 @@ ah_d2 g_d2 h_d2 dbuf
 ah_d1 g_d1 h_d1 dbuf
 ah_d0 g_d0 h_d0 dbuf
 .model dbuf d_buffer(rise_delay=0.5n fall_delay=0.5n)
-* ---- bridges into the macro: 200 ps edges, then 500 ohm into the buffers
+* BRIDGES INTO THE MACRO
 adac [h_clk h_a3 h_a2 h_a1 h_a0 h_csel h_we h_re h_ret h_hdr h_reg h_bleed h_cap h_c3 h_c2 h_c1 h_c0 h_d15 h_d14 h_d13 h_d12 h_d11 h_d10 h_d9 h_d8 h_d7 h_d6 h_d5 h_d4 h_d3 h_d2 h_d1 h_d0]
 + [b_clk b_a3 b_a2 b_a1 b_a0 b_csel b_we b_re b_ret b_hdr b_reg b_bleed b_cap b_c3 b_c2 b_c1 b_c0 b_d15 b_d14 b_d13 b_d12 b_d11 b_d10 b_d9 b_d8 b_d7 b_d6 b_d5 b_d4 b_d3 b_d2 b_d1 b_d0] dac_out
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
@@ -176,16 +168,15 @@ Xd_d2 b_d2 d2 vdd 0 tb_drive
 Xd_d1 b_d1 d1 vdd 0 tb_drive
 Xd_d0 b_d0 d0 vdd 0 tb_drive
 
-* ---- the macro
+* MACRO
 Xmac vdd 0 vref clk_m a3 a2 a1 a0 csel we re
 + d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0
 + ret hdr_en reg_en bleed_en cap_en code3 code2 code1 code0 vrail varr sk_macro
-* ammeter: the array's and canary row's rail current (every array terminal's
-* current comes from this pin in retention: word lines and bitlines sit at 0 V)
+* Rail ammeter. In retention every array current comes through it, as the word lines and bitlines sit at 0 V.
 Vamm vrail varr 0
 
-* ---- Q: loads and bridges back into the logic
+* Q LOADS AND BRIDGES
 Xl15 q15 vdd 0 tb_qload
 Xl14 q14 vdd 0 tb_qload
 Xl13 q13 vdd 0 tb_qload
@@ -205,18 +196,20 @@ Xl0 q0 vdd 0 tb_qload
 aq [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] adc_in
 
-.options klu
+* xtrtol=7 undoes the trtol=1 that XSPICE devices force on the whole deck
+.options klu xtrtol=7
 
 .control
-save v(vrail) i(vamm) v(clk_m) v(xmac.wbl0) v(xmac.wblb0) v(xmac.rbl0)
+save v(vrail) i(vamm) v(clk_m) v(done) v(xmac.wbl0) v(xmac.wblb0) v(xmac.rbl0)
 + v(q15) v(q14) v(q13) v(q12) v(q11) v(q10) v(q9) v(q8) v(q7) v(q6) v(q5) v(q4)
 + v(q3) v(q2) v(q1) v(q0)
-* 20 ns maximum step, matched by the logic's 19.9 ns output delay
-* (docs/notes/chip-cosim-time-step.md)
+* 20 ns step limit, matched by the logic's output delay
+stop when v(done) > 0.999
 tran 20n 100u 0 20n uic
 let npts = length(time)
+let tend_us = time[npts - 1] * 1e6
 echo "chip_timepoints = $&npts"
-echo "chip_sim_us = 100"
+echo "chip_sim_us = $&tend_us"
 rusage time
 set wr_singlescale
 set wr_vecnames

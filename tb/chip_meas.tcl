@@ -1,13 +1,9 @@
-# chip_meas.tcl: the chip bench's measurements, from the logic's CHIPLOG lines and
-# the waveforms that the deck writes with wrdata. Product code with its own tests
-# (tests/test_chip_meas.tcl). Every proc raises an error on missing or garbled input;
-# a figure that can't be made is never printed as a number.
-
 namespace eval chipmeas {
     variable code_v0 0.25    ;# V(c) = 0.25 V + 30 mV x c
     variable code_step 0.030
     variable hold_tol 0.015  ;# the rail during the hold within 15 mV of V(cal_code)
     variable dwell_tol 0.015 ;# the rail at each dwell end within 15 mV of V(c)
+    variable sleep_tol 0.015 ;# the final-sleep rail within 15 mV of V(cal_code)
 }
 
 proc chipmeas::code_volts {c} {
@@ -16,7 +12,7 @@ proc chipmeas::code_volts {c} {
     return [expr {$code_v0 + $code_step * $c}]
 }
 
-# Parse CHIPLOG lines into a list of dicts: {kind KIND t NS key value ...}.
+# CHIPLOG lines to a list of dicts {kind KIND t NS key value ...}
 proc chipmeas::parse_log {text} {
     set events {}
     foreach line [split $text \n] {
@@ -51,8 +47,7 @@ proc chipmeas::popcount {x} {
     return $n
 }
 
-# Read a wrdata file written with wr_singlescale and wr_vecnames: a header line of
-# names, then rows of numbers. Returns a dict: names -> list of columns (time first).
+# wrdata file (wr_singlescale, wr_vecnames) to a dict of columns, time first
 proc chipmeas::read_wave {path} {
     if {![file exists $path]} { error "read_wave: no waveform file $path" }
     set f [open $path]; set lines [split [read $f] \n]; close $f
@@ -80,7 +75,7 @@ proc chipmeas::column {wave name} {
     return [dict get $wave $name]
 }
 
-# Value of column y at time t (linear interpolation); t inside the record.
+# column y at time t, interpolated
 proc chipmeas::at {wave y t} {
     set ts [column $wave time]; set ys [column $wave $y]
     if {$t < [lindex $ts 0] || $t > [lindex $ts end]} { error "at: t=$t outside the record" }
@@ -96,7 +91,7 @@ proc chipmeas::at {wave y t} {
     return [expr {$y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
-# Time-weighted mean of column y over [ta, tb] (trapezoids on the record's points).
+# time-weighted mean of column y over [ta, tb]
 proc chipmeas::mean {wave y ta tb} {
     if {$tb <= $ta} { error "mean: empty window" }
     set ts [column $wave time]; set ys [column $wave $y]
@@ -113,7 +108,7 @@ proc chipmeas::mean {wave y ta tb} {
     return [expr {$area / ($tb - $ta)}]
 }
 
-# Largest |y - ref| over [ta, tb].
+# largest |y - ref| over [ta, tb]
 proc chipmeas::max_dev {wave y ref ta tb} {
     set ts [column $wave time]; set ys [column $wave $y]
     set worst [expr {abs([at $wave $y $ta] - $ref)}]
@@ -125,8 +120,7 @@ proc chipmeas::max_dev {wave y ref ta tb} {
     return $worst
 }
 
-# Time after t0 from which column y stays within 10% of the swing around level,
-# up to t1; -1 if it is outside the band at t1.
+# Time after t0 from which y stays within 10% of VDD of level up to t1, or -1 if outside at t1.
 proc chipmeas::settle_time {wave y level vdd t0 t1} {
     set band [expr {0.1 * $vdd}]
     if {abs([at $wave $y $t1] - $level) > $band} { return -1 }
@@ -150,10 +144,19 @@ proc chipmeas::settle_time {wave y level vdd t0 t1} {
     return $last
 }
 
-# Readback errors: a word never read counts all its bits; cal_over, a rail off its
-# code during the hold or at a dwell end, or a calibration that never finished makes
-# the whole pattern count (256 bits), because the row needs a full calibration and
-# a hold at the calibrated rail. Returns a dict of the figure and its parts.
+# Final-sleep rail error in volts. A rail off its code raises an error, since its current
+# is then no retention current at the calibrated rail.
+proc chipmeas::sleep_rail_err {v cal_code} {
+    variable sleep_tol
+    if {![string is double -strict $v]} { error "sleep_rail_err: rail '$v' is not a number" }
+    set e [expr {$v - [code_volts $cal_code]}]
+    if {abs($e) > $sleep_tol} {
+        error [format "the final-sleep rail is %.1f mV off V(%d)" [expr {$e * 1e3}] $cal_code]
+    }
+    return $e
+}
+
+# readback errors and their causes
 proc chipmeas::readback {events hold_err dwell_errs} {
     variable hold_tol; variable dwell_tol
     set cal [events_of $events cal_done]

@@ -1,14 +1,7 @@
 #!/usr/bin/env tclsh
-# chip_post.tcl: the chip bench's figures, from run.log (the logic's CHIPLOG lines)
-# and chip_wave.txt (wrdata of the rail, the array's rail current, column 0's
-# bitlines, the macro's clock pin and Q) in $SIGNOFF_DIR. Prints "name = value".
-# Each group of figures is made on its own: one that can't be made is not printed,
-# and a line "chip_post: no FIGURE: why" says so (its row then fails as not
-# measured). A missing or garbled log or waveform file makes no figure at all and
-# exits non-zero.
 source [file join [file dirname [info script]] chip_meas.tcl]
 
-# Run one group of figures; on failure print why, print none of its figures.
+# One group of figures; on a failure, why and none of its figures
 proc group {names body} {
     if {[catch {uplevel 1 $body} msg]} {
         puts "chip_post: no [join $names {, }]: $msg"
@@ -29,7 +22,7 @@ proc main {} {
     set rail v(vrail)
 
     group {canary_word_cN rail_err_cN_mv rail_err_max_mv} {
-        # Each step's canary word (R1) and the rail at each dwell end (R7).
+        # canary words and dwell-end rails
         foreach s [chipmeas::events_of $ev step] {
             puts [format "canary_word_c%d = %d" [dict get $s code] [chipmeas::hexword [dict get $s word]]]
         }
@@ -57,7 +50,7 @@ proc main {} {
     }
 
     group {hold_rail_err_mv hold_bitlines} {
-        # The 5 us hold at the calibrated rail, and the bitlines in it (R2).
+        # hold rail and bitlines
         set hs [chipmeas::events_of $ev hold_start]
         set wk [chipmeas::events_of $ev wake]
         if {[llength $hs] != 1 || [llength $wk] != 1} { error "[llength $hs] hold_start and [llength $wk] wake lines, not one each" }
@@ -79,7 +72,7 @@ proc main {} {
     }
 
     group {wake_ns} {
-        # Wake edge to the first correct read: Q at the pins within 10% of its level.
+        # wake to the first correct read, Q within 10% of its level
         set t_q -1
         foreach r [chipmeas::events_of $ev read] {
             if {[dict get $r word] ne [dict get $r expect]} continue
@@ -103,8 +96,8 @@ proc main {} {
         puts [format "wake_ns = %.2f" [expr {($t_q - $t_wake) * 1e9}]]
     }
 
-    group {iret_na sleep_rail_mv} {
-        # Retention current at the calibrated rail, clock stopped, once settled.
+    group {iret_na} {
+        # retention current, clock stopped and settled
         set cs [chipmeas::events_of $ev clock_stop]
         if {[llength $cs] != 1} { error "no clock_stop line" }
         set t_stop [expr {[dict get [lindex $cs 0] t] * 1e-9}]
@@ -115,8 +108,10 @@ proc main {} {
         if {abs($i1 - $i0) > 0.05 * abs($i1)} {
             error [format "the rail current has not settled (%.2f nA then %.2f nA)" [expr {$i0 * 1e9}] [expr {$i1 * 1e9}]]
         }
+        set v_end [chipmeas::at $wave $rail $t_end]
+        puts [format "sleep_rail_mv = %.2f" [expr {$v_end * 1e3}]]
+        chipmeas::sleep_rail_err $v_end $cal_code
         puts [format "iret_na = %.3f" [expr {$i1 * 1e9}]]
-        puts [format "sleep_rail_mv = %.2f" [expr {[chipmeas::at $wave $rail $t_end] * 1e3}]]
     }
 }
 

@@ -1,38 +1,16 @@
 sk_macro read bench: access time, read energy and read errors (active mode)
-* sk_macro active: header on, RET low, the regulator enabled at code 7 as sk_ctrl leaves
-* it in active mode (REG_EN high, CAP_EN and BLEED_EN low), VREF 0.25 V from a source.
-* Every input through a source resistance with 150 ps edges; each Q loaded with the D
-* input of a sg13g2 flip-flop (sg13g2_dfrbp_1, 1.55 fF in the typical liberty) and 10 fF.
-*
-* Clock: 18 accesses, CLK high 20 ns as sk_ctrl drives it (one 50 MHz cycle), period
-* 40 ns. The inputs of access k+1 change 1 ns after the rising edge of access k, while its
-* word line is open (R8): the input latches must hold them off until the word line has
-* closed. Accesses (row = A3..A0):
-*   0-3   writes: row 0 <- AAAA, row 15 <- 5555, row 5 <- 0000, row 10 <- FFFF
-*         (back-to-back row changes, every address bit toggling, complementary data)
-*   4-7   canary row (CSEL, A = 0): write 0000, read, write FFFF, read
-*   8-17  reads with row changes and complementary data back to back:
-*         0 AAAA, 15 5555, 0 AAAA, 15 5555, 5 0000, 10 FFFF, 5 0000, 0 AAAA, 10 FFFF, 15 5555
-*   18-19 no access (CLK low): the idle reference for the energy
-* Figures:
-*   access_ns   CLK pin at 50% (rising) to Q within 10% of VDD of its final level (last
-*               entry into that band before the sample point, 10 ns after the edge, where
-*               sk_ctrl samples Q), worst bit of the worst read
-*   energy_pj   energy from every source (VDD, VREF and the input sources with their
-*               resistors) over one 40 ns read cycle, less that of the 40 ns idle cycle,
-*               worst of the array-row reads (8-17)
-*   read_errors bits read wrong at the sample point (the canary reads included)
 
 VVDD vdd 0 {vdd}
 VVREF vref_s 0 0.25
 RVREF vref_s vref 10k
 
-* clock: rising edges at 20 ns + 40 ns k, k = 0..17
+* CLOCK
+* rising edges at 20 ns + 40 ns k, k = 0..17
 VCLK clk_s 0 pulse(0 {vdd} 20n 0.15n 0.15n 19.85n 40n 18)
 RCLK clk_s clk 500
 
-* address: A3 and A1 share one waveform (A31), A2 and A0 another (A20); each pin has its
-* own source resistor
+* ADDRESS
+* A3 and A1 share one source (A31), A2 and A0 another (A20)
 VA31 a31_s 0 pwl(0 0 21n 0 21.15n {vdd} 61n {vdd} 61.15n 0 101n 0 101.15n {vdd} 141n {vdd} 141.15n 0
 + 341n 0 341.15n {vdd} 381n {vdd} 381.15n 0 421n 0 421.15n {vdd} 461n {vdd} 461.15n 0
 + 501n 0 501.15n {vdd} 541n {vdd} 541.15n 0 621n 0 621.15n {vdd})
@@ -50,7 +28,8 @@ RWE we_s we 500
 VRE re_s 0 pwl(0 0 181n 0 181.15n {vdd} 221n {vdd} 221.15n 0 261n 0 261.15n {vdd} 701n {vdd} 701.15n 0)
 RRE re_s re 500
 
-* data: odd bits (DO) and even bits (DE): AAAA = DO 1 DE 0, 5555 = DO 0 DE 1
+* DATA
+* odd bits from DO, even bits from DE (AAAA is DO 1, DE 0)
 VDO do_s 0 pwl(0 {vdd} 21n {vdd} 21.15n 0 101n 0 101.15n {vdd} 141n {vdd} 141.15n 0 221n 0 221.15n {vdd})
 VDE de_s 0 pwl(0 0 21n 0 21.15n {vdd} 61n {vdd} 61.15n 0 101n 0 101.15n {vdd} 141n {vdd} 141.15n 0
 + 221n 0 221.15n {vdd})
@@ -71,7 +50,8 @@ RD4 de_s d4 500
 RD2 de_s d2 500
 RD0 de_s d0 500
 
-* static controls: active mode, code 7
+* STATIC CONTROLS
+* active mode at code 7
 VLO lo_s 0 0
 VHI hi_s 0 {vdd}
 RRET lo_s ret 1k
@@ -87,10 +67,11 @@ RC0 hi_s code0 1k
 XDUT vdd 0 vref clk a3 a2 a1 a0 csel we re d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3
 + d2 d1 d0 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 ret hdr_en reg_en
 + bleed_en cap_en code3 code2 code1 code0 vrail varr sk_macro
-* the rail ammeter between VRAIL and the array's own rail pin
+* rail ammeter
 VAMM vrail varr 0
 
-* Q loads: flip-flop D input (1.55 fF) and 10 fF each
+* Q LOADS
+* sg13g2_dfrbp_1 D input (1.55 fF, typical liberty) and 10 fF of wire
 CQ15 q15 0 11.5f
 CQ14 q14 0 11.5f
 CQ13 q13 0 11.5f
@@ -108,8 +89,9 @@ CQ2 q2 0 11.5f
 CQ1 q1 0 11.5f
 CQ0 q0 0 11.5f
 
-* Initial state: every bit cell stores 0 and every column-read latch holds Q = 1 (M = 0);
-* a symmetric cell or latch otherwise starts, and may stay, at its metastable point.
+* INITIAL STATE
+* Every cell starts at 0 and every column-read latch at Q = 1 (M = 0). A symmetric cell or
+* latch otherwise starts, and may stay, at its metastable point.
 .ic v(xdut.xarr.xr16.xc15.q)=0 v(xdut.xarr.xr16.xc14.q)=0 v(xdut.xarr.xr16.xc13.q)=0 
 + v(xdut.xarr.xr16.xc12.q)=0 v(xdut.xarr.xr16.xc11.q)=0 v(xdut.xarr.xr16.xc10.q)=0 
 + v(xdut.xarr.xr16.xc9.q)=0 v(xdut.xarr.xr16.xc8.q)=0 v(xdut.xarr.xr16.xc7.q)=0 
@@ -226,7 +208,8 @@ let vh = vddv/2
 let v90 = 0.9*vddv
 let v10 = 0.1*vddv
 
-* read accesses: cycle number, expected odd bits, expected even bits
+* READ ACCESSES
+* cycle, expected odd bits, expected even bits
 compose kr values 5 7 8 9 10 11 12 13 14 15 16 17
 compose eo values 0 1 1 0 1 0 0 1 0 1 1 0
 compose ee values 0 1 0 1 0 1 0 1 0 0 1 1
@@ -260,8 +243,8 @@ while i < nrd
     if qmax < -0.5
       let fail = 1
     end
-    * a bit on the wrong side of VDD/2 at the sample point is an error; one not yet within
-    * 10% of its level there takes the whole window as its access time
+    * A bit on the wrong side of VDD/2 at the sample point is an error. One not yet within
+    * 10% of its level there takes the whole window as its access time.
     let ta = ts
     if ex > 0.5
       if qs < vh
@@ -294,19 +277,19 @@ while i < nrd
   let i = i + 1
 end
 
-* energy: every source's delivered power; each read cycle [edge - 10 ns, edge + 30 ns]
+* ENERGY
+* every source's power over each read cycle, from edge - 10 ns to edge + 30 ns
 let ptot = -v(vdd)*i(vvdd) - v(vref_s)*i(vvref) - v(clk_s)*i(vclk) - v(a31_s)*i(va31)
 + - v(a20_s)*i(va20) - v(cs_s)*i(vcs) - v(we_s)*i(vwe) - v(re_s)*i(vre) - v(do_s)*i(vdo)
 + - v(de_s)*i(vde) - v(lo_s)*i(vlo) - v(hi_s)*i(vhi)
-* idle reference: cycle 18's slot, no clock edge and no input change
+* idle reference in cycle 18's slot
 let eidle = -1
 meas tran eidle integ ptot from=730n to=770n
 if eidle < 0
   let fail = 1
 end
-* the canary-row reads (cycles 5, 7) are left out: the canary row's own static current
-* depends on its word (its leakers pull on the node that holds 1), and the idle reference
-* has it at FFFF, as from cycle 6
+* The canary-row reads (cycles 5, 7) are left out, since the canary row's static current
+* depends on its word and the idle reference has it at FFFF.
 let i = 2
 while i < nrd
   let k = kr[i]

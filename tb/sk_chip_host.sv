@@ -1,20 +1,7 @@
-// sk_chip_host: the chip bench's digital side, co-simulated in ngspice through
-// d_cosim (Icarus). It holds sk_ctrl and the user of its port, which calibrates,
-// writes 16 words at full supply (the last one complementing the canary columns),
-// sleeps, holds 5 us at the calibrated rail, wakes, reads the 16 words back, and
-// then sleeps again and stops the bench clock.
-//
-// One input vector and, because d_cosim's Icarus shim stalls on an output port
-// wider than 32 bits (docs/notes/chip-cosim-wide-port.md), two output vectors:
-//   in    = {clk, rst_n, q[15:0]}
-//   out_c = {clk_stop, m_clk, m_a[3:0], m_csel, m_we, m_re, m_ret,
-//            m_hdr_en, m_reg_en, m_bleed_en, m_cap_en, m_code[3:0]}
-//   out_d = m_d[15:0]
-// In the XSPICE instance the output nodes are out_c's, highest bit first, then out_d's.
-// It judges nothing: it logs what happened, one "CHIPLOG" line an event with the
-// simulated time in ns, and tb/chip_post.tcl makes the figures from those lines
-// and the analog waveforms.
+// Digital side of the chip testbench: sk_ctrl and the user of its port, co-simulated through d_cosim.
 `timescale 1ns/1ps
+// Two output vectors, because d_cosim's Icarus shim stalls on an output port wider than
+// 32 bits. The XSPICE instance lists out_c's nodes highest bit first, then out_d's.
 module sk_chip_host (
     input  logic [17:0] in,
     output logic [17:0] out_c,
@@ -104,7 +91,7 @@ module sk_chip_host (
                 $display("CHIPLOG wake t=%0.3f", $realtime);
                 wake <= 1'b1; hs <= H_WAKE;
             end else n <= n + 1;
-            H_WAKE: if (ready) begin hs <= H_RD; i <= 0; end
+            H_WAKE: if (ready) begin re <= 1'b1; addr <= 4'd0; i <= 0; hs <= H_RDW; end
             H_RD: if (ready) begin
                 re <= 1'b1; addr <= i[3:0]; hs <= H_RDW;
             end

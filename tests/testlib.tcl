@@ -1,5 +1,3 @@
-# testlib.tcl: the few checks the project's Tcl tests use. Each check prints
-# "ok NAME" or "not ok NAME: why"; finish prints the counts and exits 1 on a failure.
 set ::tests_passed 0
 set ::tests_failed 0
 proc report {ok name {why ""}} {

@@ -1,10 +1,9 @@
 #!/usr/bin/env tclsh
-# make_case.tcl: writes chip_wave.txt of this case (a hand-made record with known
-# figures, for tests/test_chip_meas.tcl). Run from this folder; the output is committed.
-# Known answers at vdd = 1.2 V: rail_err_c15_mv = 0, rail_err_c14_mv = +5,
-# hold_rail_err_mv = 5, readback_errors = 1 (word 15 reads 0001), wake_ns = 202.8,
-# iret_na = 100, hold_wbl0_mv = 0.
+# Writes chip_wave.txt, the hand-made record of tests/test_chip_meas.tcl; run from this folder.
 set rows {}
+
+# Known answers at vdd = 1.2 V: rail_err_c15_mv 0, rail_err_c14_mv +5, hold_rail_err_mv 5,
+# readback_errors 1 (word 15 reads 0001), wake_ns 202.8, iret_na 100, hold_wbl0_mv 0.
 # time  vrail  i(vamm)  clk_m  wbl0 wblb0 rbl0
 set pts {
     {0       0.700 5e-8   0.0}

@@ -109,5 +109,5 @@ cells/ (xschem leaf cells), spice/ (hand-written levels above: sk_array,
 sk_regulator, sk_macro), rtl/ (sk_ctrl), tb/ (ngspice decks, the chip bench's
 co-simulated host and its measurement script), signoff/ (the configuration, the
 locked limits' copy and the pending list), scripts/ (the make targets, in Tcl),
-tests/ (tests of the measurement code; cases/ holds their inputs), docs/
-(interfaces, the review table, design notes), doc/ (the second review's cases).
+tests/ (tests of the measurement code; cases/ holds their inputs), doc/
+(the block interfaces, the design review table, design notes in notes/).

@@ -10,7 +10,7 @@ Cause: the pass window (R10) limits the big pass segment at the ff_hot ceiling;
 one device passes only about 1.5 times more at ss_cold with its gate at 0.1 V, so
 about 0.3 uA is left to charge 21 pF at ss_cold, against about 5 uA for 3 us.
 Charging the cap to VDD through the header instead is the plan's first form, which
-left the first step to fall from VDD (second review, case 2).
+left the first step to fall from VDD ('sweep-keep: design review', S2).
 
 Fix: the logic charges the cap by charge sharing. With RET on and the cap out, the
 header brings the array's rail (about 1.5 pF) to VDD (PUMP_ON_N = 2 cycles); then

@@ -25,4 +25,4 @@ load of 1.5 pF and 3-100 nA of leakage. The locked loop bench is still to be wri
 **Now** (big segment 0.3/10, MCX 1.6/1.6 um, R_z 46 kohm, C 19.5 pF), minimum margin at
 codes 0 and 15, bleed on and off: tt 50.8, ss_cold 62.0, ff_hot 48.9, sf_cold 50.1,
 fs_hot 49.9 deg (crossover 0.17-0.72 MHz); codes 7 and 8: at least 49.1 deg. The real array
-was not used: see reg-array-load.md.
+was not used: see the note 'sk_regulator with the real array: the canary row draws microamps'.
