@@ -58,7 +58,7 @@ Row 16 of the array is the canary row; CSEL high selects it (A is then ignored).
 - The canaries are written to 1 (all-ones canary word, 16'hFFFF): their current
   sink (gate LKB, biased by sk_lkbias while REG_EN is high) pulls the node that
   stores 1, so a canary that fails reads back 0. Holding 1 each canary draws its
-  sink current (16-57 nA by corner); holding 0 it draws none, so sk_ctrl writes
+  sink current (about 8-29 nA by corner, half the figure before the sink was halved; not yet measured on the halved sink); holding 0 it draws none, so sk_ctrl writes
   the canary row to 0 (the complement of the canary word) once the search is over,
   before cal_done and ready rise and so before any sleep.
 
@@ -67,18 +67,21 @@ The logic runs from a 50 MHz clock (20 ns) and drives the macro's CLK only on
 accesses (one high cycle per access). Counts are in that clock's cycles and are
 parameters of sk_ctrl, sized at the slowest corner.
 
-| phase | what | first-cut count |
+| phase | what | count |
 |---|---|---|
 | pump | power-up: REG_EN on at code 15; 14 pulses of header on (cap out, 2 cycles) and cap in (header off, 10 cycles), one switch a cycle | 14 x 14 (3.9 us) |
-| precharge | regulator at code 15, BLEED_EN on, CAP_EN on: rail and cap to V(15); then bleed off, settle | 250 + 50 (6 us) |
-| canary write | CAP_EN off, header on, RET off, write the canary word | one access |
-| step c: descent | RET on, header off, CAP_EN on (the rail shares charge with the cap, which holds the last code), regulator at c, bleed on | 100 (2 us) |
-| step c: settle | bleed off; the rail settles to within 5 mV | 50 (1 us) |
-| step c: dwell | retention at V(c) | 50 (1 us) |
-| step c: restore | CAP_EN off, header on, wait, RET off, one precharge cycle, read the canary word | 1 + 3 + 1 + 1 |
-| park | after the search: the canary row written to 0 (one access); then cal_done and ready | 2 |
-| sleep | RET on, header off, CAP_EN on, regulator at cal_code, bleed for the descent count, settle; the hold starts | 100 + 50 |
-| wake | CAP_EN off, header on, RET off; ready a fixed count later | 3 |
+| precharge | regulator at code 15, BLEED_EN on, CAP_EN on: rail and cap to V(15) | 250 (5 us) |
+| canary write | CAP_EN off; then header on, RET off, write the canary word | 1 + one access |
+| step c: descent | RET on; then header off, CAP_EN on (the rail shares charge with the cap, which holds the last code), regulator at c | 1 + 100 (2 us) |
+| step c: dwell | retention at V(c) | 100 (2 us) |
+| step c: read | CAP_EN off; then header on with RET off and the read set up; then the read of the canary word | 1 + 1 + 3 |
+| park | after the search: the canary row written to 0 (one access); then BLEED_EN off, cal_done and ready | 3 |
+| sleep | RET on, header off, CAP_EN on, regulator at cal_code, BLEED_EN on for the descent count, then off for the settle count; the hold starts | 100 + 50 |
+| wake | CAP_EN off; then header on, RET off and ready | 2 |
+
+BLEED_EN stays high from the precharge to the park: the bleed and the big pass
+segment carry the canaries' sinks through every step, so the rail holds its code in
+the dwell while the canaries still hold 1, and the pass is released when they flip.
 
 ## Clocks inside sk_macro
 The macro makes its timed clocks once and shares them (per-column delay elements

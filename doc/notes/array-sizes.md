@@ -52,20 +52,23 @@ design and the failures on the way.
 | MN1A/B | 2 x 0.15/0.13 in series | as in the array cell |
 | MN2A | 0.15/0.13, single | pull-down of QB, where the array cell stacks two. A falling Q on the rail's descent injects MN2's channel charge into QB, and one device injects half what a stack does. Its leakage counts only while the canary holds 1 |
 | MA1A/B, MA2A/B, MR1, MR2 | | as in the array cell |
-| MLK | 0.3/2 | the sink, an NMOS mirror of sk_lkbias's diode (the same 0.3/2 unit). Each canary sinks 2 times the replica current of MP1 at the V_SG of the bias PMOS unit, 16-57 nA by corner with Q at 0.6 V. The long L gives small DIBL, so the sink hardly changes between the dwell rail and VDD, and 0.6 um2 of gate helps matching |
+| MLK | 0.3/2 | the sink, an NMOS mirror of sk_lkbias's diode (the same 0.3/2 unit). Each canary sinks the replica current of MP1 at the V_SG of the bias PMOS unit (16-57 nA by corner with Q at 0.6 V when the mirror was two to one; half of that now). The long L gives small DIBL, so the sink hardly changes between the dwell rail and VDD, and 0.6 um2 of gate helps matching |
 | MCQB | 1.5/1.5 | gate cap of about 6 fF on QB at 0 V, which holds QB at VSS on the descent. It is a MOS gate and not a MIM cap, whose series branch stopped the solver at the flip |
 
 ## sk_lkbias
-sk_lkbias makes LKB. Replicas of the canary pull-up MP1 (0.15/1.5) at the V_SG of the bias
-PMOS unit (IBP, 0.27-0.43 V by corner) feed an NMOS diode of the sink's unit (0.3/2), and
-each canary's MLK mirrors it. The canary thus trips where MP1 at V_SG = VRAIL carries twice
-the replica's current, about V_SG(IBP) + 30-55 mV. That is 0.32-0.46 V over the five
-corners, inside the code range and clear of the array's retention voltage. While REG_EN is
+sk_lkbias makes LKB. A replica of the canary pull-up MP1 (0.15/1.5) at the V_SG of the bias
+PMOS unit (IBP, 0.27-0.43 V by corner) feeds an NMOS diode of the sink's unit (0.3/2), and
+each canary's MLK mirrors it. The canary thus trips where MP1 at V_SG = VRAIL carries the
+replica's current, a little above V_SG(IBP): one code lower than with the earlier two
+replicas, whose trip lay at 0.32-0.46 V over the five corners. The trip stays inside the
+code range and clear of the array's retention voltage. One replica halves the sinks' load
+on the rail in the calibration (note "Calibration: the canary load carried through the
+whole step"). While REG_EN is
 low IBP is at VDD, so the replicas are off, and MNOFF holds LKB at VSS with the sinks off.
 
 | device | size | reason |
 |---|---|---|
-| MRP | 2 x 0.15/1.5 | two replicas of MP1 (same W, L and orientation) at the bias unit's V_SG. Two against one diode set the sink at 2 times the replica current, which puts the trip 30-55 mV above V_SG(IBP) and so above 0.30 V at ff_hot, where V_SG(IBP) is 0.27 V. They draw 13-45 nA in all by corner (25 nA at tt), within the 100 nA budget |
+| MRP | 0.15/1.5 | one replica of MP1 (same W, L and orientation) at the bias unit's V_SG; one against one diode sets each sink at the replica's current. It draws about 7-23 nA by corner, half of what the earlier pair drew (13-45 nA) |
 | MND | 0.3/2 | the diode, the same unit as every canary's MLK, so the mirror ratio is 1 at equal drain voltage. The long L keeps DIBL small between the diode (V_DS 0.1-0.3 V) and a sink at 0.3-1.3 V |
 | MNOFF | 0.15/0.13 | holds LKB at VSS while REG_EN is low. Minimum size, and L = 0.13 um gives the least off current beside the diode when enabled |
 | MPI, MNI | minimum | inverter, ENB = !REG_EN |
