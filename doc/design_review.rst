@@ -87,9 +87,10 @@ names the part of the work that brings its result.
        dwell and the hold.
      - The chip bench prints the rail error at each dwell end. The loop bench
        has a bleed-off step.
-     - Not met. The dwell-end rail sat up to 161 mV under its code (chip, CI
-       and design runs), from the canaries' load (R12). The loop bench is open
-       (loop bench).
+     - The settle count now stands in the sleep only; the search keeps the
+       bleed on (R12). Dwell-end rail within 2.4, 5.5, 7.8 and 4.1 mV of its
+       code at tt, ff_hot, sf_cold and fs_hot (chip, CI run); ss_cold stops at
+       41 ns. Open (loop bench).
    * - R8
      - Address and data move just after the edge that opens the word line.
        The old row's word line pulses, precharge fights a word line still high,
@@ -145,7 +146,11 @@ names the part of the work that brings its result.
      - The reg bench prints the rail error at codes 0, 7 and 15 with the
        canaries holding 1 and parked, at every corner. The chip bench's
        dwell-end errors are within 15 mV.
-     - Open (sk_ctrl and sk_regulator changes, reg and chip runs).
+     - Met at four corners: worst dwell-end error 2.4 mV (tt), 5.5 (ff_hot),
+       7.8 (sf_cold), 4.1 (fs_hot) (chip, CI run); the sinks were also halved
+       (note "Calibration: the canary load carried through the whole step").
+       reg: canaries holding 1, codes 15 and 7, -0.99 to -7.67 mV at the five
+       corners (design runs). ss_cold's chip run stops at 41 ns (R21).
    * - R13
      - The 5T OTA's output rises only to about 0.70 V at ff_hot. With the big
        segment on and no sink load the rail sits 141 mV above V(15) and
@@ -156,7 +161,8 @@ names the part of the work that brings its result.
        load is held. The OTA topology is the specification's.
      - The reg bench window at ff_hot with the canaries parked, big segment on
        and off, codes 0 and 15.
-     - Open (reg bench).
+     - ff_hot, big segment on, canaries flipped: -2.49 mV at code 15 and
+       +0.75 mV at code 0; retention: -3.78 and -0.01 mV (reg, design run).
    * - R14
      - Wake takes twelve cycles, 242 ns with the bench's delay against the
        150 ns row.
@@ -164,8 +170,10 @@ names the part of the work that brings its result.
      - Cap out, then header on with RET low and ready in the next cycle, and
        the first access follows at once.
      - wake_ns from the chip bench at every corner.
-     - Not met, 242.1 ns at ss_cold (chip, CI run). Open (sk_ctrl's shorter
-       wake, chip run).
+     - 121.4-121.8 ns at tt, ff_hot, sf_cold and fs_hot (chip, CI run); not
+       measured at ss_cold, the row's corner, whose run stops at 41 ns. The
+       header restores the rail in a cycle (its own bench run, 11 ns at
+       ss_cold, from the header's sizing); not simulated again here.
    * - R15
      - The chip bench costs 35-78 min a corner and CI 75 min, because XSPICE
        devices force trtol to 1 and the pump and each step's end are dense.
@@ -176,7 +184,10 @@ names the part of the work that brings its result.
        one core, 1.5 min a drv sample and 40 min of CI on 8 cores.
      - chip_timepoints and wall time recorded per corner, and the CI time in the
        README.
-     - Open (chip deck options, drv bench). Last CI run as in R9.
+     - xtrtol=7 is in the chip deck, and each step's end has two edges fewer.
+       Not met: 19,142-20,862 timepoints and 2,828-3,113 s of analysis a corner
+       with eight runs on eight cores (chip, CI run); the writes and reads are
+       about half of it. CI took 67 minutes.
    * - R16
      - The chip bench's measurement printed the final-sleep rail but judged
        nothing on it, so a rail collapsed to 0.30 V gives about 86 nA at ff_hot
@@ -185,7 +196,9 @@ names the part of the work that brings its result.
      - The final-sleep rail must sit within 15 mV of V(cal_code) before iret_na
        is printed.
      - Known-answer test of the chip bench's measurement with a collapsed rail.
-     - Open (the known-answer test, make test).
+     - Built: no iret_na unless the final-sleep rail is within 15 mV of
+       V(cal_code); known-answer tests with a collapsed rail pass (make test,
+       CI run).
    * - R17
      - A true 8T cell with 0.15/0.13 NMOS draws 179-193 nA for 272 cells at
        ff_hot against the 150 nA limit, and longer L leaks more on sg13_lv.
@@ -195,8 +208,8 @@ names the part of the work that brings its result.
        the README and the datasheet.
      - drv prints the cell leakage at ff_hot. The cell-leakage deck gives the
        datasheet's table of true 8T against stacked.
-     - Stacked cell 86-88 nA and true 8T 179-193 nA at ff_hot (review run).
-       Open (cell-leakage deck, datasheet).
+     - Stacked cell 83.8-88.3 nA and true 8T 170.3-193.1 nA for 272 cells at
+       ff_hot, 0.30-0.45 V (make leak, schematic). Open (datasheet).
    * - R18
      - The sink-loaded canary trips at the bias PMOS's V_SG plus 30-55 mV, so
        the rail sits 120-250 mV above the array's retention voltage.
@@ -224,7 +237,8 @@ names the part of the work that brings its result.
        the figures.
      - drv at every corner with more samples than the row's ten, outside CI,
        once, recorded with its draw.
-     - Open (drv bench).
+     - Open (drv bench). With the new canary all 50 runs of the row's own
+       draw gave figures (drv, CI run); no other draw was run.
    * - R21
      - The tt chip run stops with gear at 48.58 us while the canaries flip in
        the descent's undershoot. method=trap and an ideal cap in place of the
@@ -234,7 +248,10 @@ names the part of the work that brings its result.
        the flip. A 1.5/1.5 um NMOS gate cap takes its place in sk_canary8t.
      - The chip bench runs to its end at every corner, and drv with more
        samples (R20).
-     - Open (new canary, chip and drv runs).
+     - With the gate cap, the chip runs at tt, ff_hot, sf_cold and fs_hot run
+       through every canary flip to their end with gear (chip, CI run). ss_cold
+       now stops at 41 ns in the VDD ramp, with no canary near: open (note
+       "Chip bench: the ss_cold run stops in the power-up ramp").
    * - S1
      - If the canaries read wrong already at code 15, cal_over keeps the header
        on and the 16 words read back right at full supply. The function row
@@ -256,7 +273,7 @@ names the part of the work that brings its result.
        voltage.
      - The chip bench prints the rail error at every dwell end and fails the
        function row if any is over 15 mV.
-     - Built. The dwell-end rule still fails, from the canaries' load (R12).
+     - Built. Every dwell-end rail within 7.8 mV at four corners (R12).
    * - S3
      - If the model took its canary voltage from drv and the model bench
        compared with the same figure, the agreement would be zero even when the

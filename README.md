@@ -34,54 +34,67 @@ retention current at that rail: at most 150 nA at ff, 85 C.
 
 ## Results
 
-Figures of this state, all on the schematic (leaf netlists from xschem, with the
-models' own junction areas and estimated wire loads; nothing is drawn or extracted
-yet). "CI run" is `signoff run signoff/sweepkeep.toml` in a clean clone
-(`bash .ci/run`) in this session, of commit fc54167, which has this state's circuits,
-benches and pending keys, except the reg bench: a later commit puts its canary row in
-the macro's retention state (at 0, sinks on the regulator's LKB), after which a design
-run at tt gave the same regulator_current, 681.7 nA, and 0.95 nA of array current
-(1.96 nA before); the other later commits change the docs and the pending reasons only;
-"design run" is `signoff sim
-signoff/sweepkeep.toml BENCH --corner C` during the design. Rows marked extracted in
-the specification are judged on the schematic until the core is drawn. Every open row
-is in signoff/pending with its reason.
+All figures are on the schematic: xschem leaf netlists with the models' own junction
+areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows that the
+specification judges extracted are judged on the schematic until the core is drawn.
+"CI run" is `bash .ci/run` (`signoff run signoff/sweepkeep.toml`, whole) in a clean
+clone of commit c75e174, on 8 cores, which took 67 minutes and ended in
+SIGNOFF OPEN and '47 passed, 0 failed'. "Design run" is `signoff sim signoff/sweepkeep.toml BENCH
+--corner C`. Every open row is in signoff/pending with its reason.
 
 | # | row | limit | figure | corner | netlist | run |
 |---|---|---|---|---|---|---|
-| 1 | function_typ: calibration, 16-word write, 5 us hold, read back | 0 bit errors | not measured: the run stops ('Timestep too small') at 48.59 us in the descent to code 6, after the steps from code 15 to 7 read the canary word ffff; the dwell-end rail sat 47 mV (code 15) to 8 mV (code 8) under its code (read from a design run's waveform, which stops at the same point), which the bench counts as 256 errors | tt | schematic | chip, CI run |
-| 1 | function, every corner | 0 bit errors | not met: tt as above; ff_hot stops at 51.39 us, sf_cold at 46.44 us (mid-descent); ss_cold and fs_hot ran to the end: trip_code 7 / 4, cal_code 9 / 6, all 16 words read back right after the 5 us hold, but 256 errors by the dwell-end rule (rail up to 69 mV under code 15 at ss_cold, 23 mV under code 7 at fs_hot); dwell-end rail errors down to -106 mV (ff_hot) and -161 mV (sf_cold), read from design runs' waveforms that stop at the same points | all five | schematic | chip, CI run |
-| 2 | canary_margin: canary trip above the highest array retention voltage, 10 samples | >= 40 mV | met as a bound: 117.5 mV at least (ff_hot); 172.5 fs_hot, 187.5 sf_cold, 192.5 tt, 242.5 ss_cold at least; canary trip 320-465 mV; the array keeps its state down to the sweep's 0.2 V floor, which stands for array_drv_mv | all five | schematic | drv, CI run |
-| 3 | retention_current at the calibrated rail | <= 150 nA | not measured: the ff_hot run stops at 51.39 us, before its calibration ends | ff_hot | schematic (extracted wanted) | chip, CI run |
-| - | retention_current_stretch | <= 80 nA | not measured, as above | ff_hot | schematic | chip, CI run |
-| 4 | read_access, clock edge to Q | <= 5 ns | 1.83 ns (1.11 at tt) | ss_cold | schematic (extracted wanted) | read, CI run |
-| 5 | wake_to_read | <= 150 ns | not met: 242.1 ns (241.5 at fs_hot) | ss_cold | schematic | chip, CI run |
-| 6 | read_energy per 16-bit word | <= 2 pJ | 1.33 pJ (1.05 at ss_cold) | tt | schematic (extracted wanted) | read, CI run |
-| 7 | regulator_current in retention, string and canary bias included | <= 1000 nA | 681.7 nA | tt | schematic | reg, CI run |
-| - | loop_stability, phase margin | >= 45 deg | not measured (loop bench not written) | all | - | - |
-| - | dead_rail_startup, rail error | <= 15 mV | not measured (deadrail bench not written) | all | - | - |
+| 1 | function_typ | 0 bit errors | 0 | tt | schematic | chip, CI run |
+| 1 | function | 0 bit errors | 0 at tt, ff_hot, sf_cold and fs_hot; not measured at ss_cold (run stops at 41 ns) | all five | schematic | chip, CI run |
+| 2 | canary_margin, 10 samples | >= 40 mV | 82.5 mV at least (ff_hot); 142.5 fs_hot, 157.5 sf_cold, 167.5 tt, 222.5 ss_cold; canary trip 285-440 mV; a lower bound, since no array cell loses its state down to the sweep's 0.2 V floor | all five | schematic | drv, CI run |
+| 3 | retention_current | <= 150 nA | 87.5 nA | ff_hot | schematic | chip, CI run |
+| - | retention_current_stretch | <= 80 nA | 87.5 nA, missed | ff_hot | schematic | chip, CI run |
+| 4 | read_access | <= 5 ns | 1.84 ns | ss_cold | schematic | read, CI run |
+| 5 | wake_to_read | <= 150 ns | not measured at ss_cold (run stops at 41 ns); 121.4-121.8 ns at the other corners | ss_cold | schematic | chip, CI run |
+| 6 | read_energy per 16-bit word | <= 2 pJ | 1.33 pJ | tt | schematic | read, CI run |
+| 7 | regulator_current | <= 1000 nA | 669.1 nA | tt | schematic | reg, CI run |
+| - | loop_stability | >= 45 deg | not measured (loop bench not written) | all | - | - |
+| - | dead_rail_startup | <= 15 mV | not measured (deadrail bench not written) | all | - | - |
 | - | model_agreement | <= 1 code | not measured (model not written) | all | - | - |
 | - | logic_bench, logic_reset | 0 | not measured (rtl bench not written) | - | - | - |
-| - | flow_violations, flow setup and hold slack | 0, >= 0 ns | not measured (flow script not written) | - | - | - |
+| - | flow_violations, setup and hold slack | 0, >= 0 ns | not measured (flow script not written) | - | - | - |
 | - | core_area (stretch) | reported | not drawn | - | - | - |
 
-Canary (drv, CI run, 10 samples a corner): first flip one code below the trip 73-103 ns
-after the rail arrives at ff_hot, 134-214 tt, 120-260 sf_cold, 199-284 fs_hot and
-235-370 ns at ss_cold, where the worst sample is over the 333 ns (a third of the dwell)
-that the architecture's budget asks; sk_lkbias draws 11-52 nA by corner.
+The calibration in the chip runs (CI run): the canaries tripped at code 4 (tt and
+sf_cold), 1 (ff_hot) and 3 (fs_hot), so the rail slept at code 6, 3, 6 and 5 (guard 2).
+Every dwell-end rail was within 2.4 mV (tt), 5.5 mV (ff_hot), 7.8 mV (sf_cold) and
+4.1 mV (fs_hot) of its code, and the hold rail within 1.2, 4.6, 2.1 and 2.2 mV. The
+final-sleep array current was 0.48 nA (tt), 87.5 (ff_hot), 0.14 (sf_cold) and 26.5 nA
+(fs_hot). The ss_cold run stops with 'Timestep too small' in the VDD ramp (note "Chip
+bench: the ss_cold run stops in the power-up ramp").
 
-Chip bench cost (R9): 100 us simulated with a 20 ns step limit. In the CI run (eight
-runs sharing eight cores) the tt run reached its stop at 48.59 us after 15,292 timepoints and 2,119 s of analysis (ff_hot: 15,467 and 2,098 s to 51.39 us);
-the pump and the first step (14.3 us) take about 17 minutes, the steps about 1.8
-simulated us a minute, and the writes and reads about 0.1. That is several times the
-20-minute aim a corner. The macro has 4,211 transistors, of which the array is 3,264
-(stacked 12-transistor cells and canaries), against the 2,500 the budget assumed.
+The bit cell keeps the 8T topology (a 6T core and a decoupled two-transistor read
+port), but each pull-down and each access device of its core is two 0.15/0.13 gates in
+series, so it has 12 transistors. A true 8T draws 179.5 nA for the 272 cells at ff_hot
+and 0.36 V, over the 150 nA limit, and the stacked cell 85.7 nA (`make leak`,
+schematic, nominal; note "Bit cell: stacked gates against a true 8T").
 
-The same CI run: ss_cold and fs_hot took 34,258 and 36,157 timepoints and 4,432 s and
-4,654 s of analysis for the whole 100 us; their hold rails were 5.4 and 2.1 mV from
-V(cal_code), column 0's write and read bitlines 0.0 mV in the hold, and the array's rail
-current in the final sleep 0.032 nA (ss_cold, 0.518 V) and 26.9 nA (fs_hot, 0.428 V).
-The CI run ended in SIGNOFF OPEN and '39 passed, 0 failed'.
+Chip bench cost, CI run (eight runs sharing eight cores):
+
+| corner | simulated | timepoints | analysis time |
+|---|---|---|---|
+| tt | 81.7 us | 19,327 | 2,870 s |
+| ff_hot | 94.1 us | 20,862 | 3,113 s |
+| sf_cold | 81.7 us | 19,142 | 2,828 s |
+| fs_hot | 85.8 us | 19,951 | 2,990 s |
+| ss_cold | 0.04 us (stops) | 41 | - |
+
+The 16 writes and the 16 reads take about 4,400 timepoints each, close to half of the
+run (tt). That is over the 25 minutes a corner alone that the review asks (R15).
+
+Wall time of each bench in the CI run, with every core busy:
+
+| bench | runs | wall time a run |
+|---|---|---|
+| chip | 5 corners | 47-52 min (ss_cold stops after 47 s) |
+| drv | 10 samples at each of 5 corners | 3.5-5 min at tt, ff_hot and fs_hot; 5-7.5 min sf_cold; 5.5-10 min ss_cold |
+| read | ss_cold, tt | 9-10 min |
+| reg | tt | 4 min |
 
 Only `signoff run` ending in SIGNOFF PASS is a sign-off; this state ends in SIGNOFF
 OPEN at best, with the rows above in signoff/pending.
@@ -101,7 +114,9 @@ signed off; SIGNOFF OPEN means that all that failed is on signoff/pending.
 
 Other targets: `make netlist` (xschem leaves to build/netlist), `make rtl` (the
 co-simulated logic), `make sim BENCH=NAME CORNER=NAME` (one bench at one
-corner), `make check` (`signoff run`, whole, on every configuration in signoff/).
+corner), `make check` (`signoff run`, whole, on every configuration in signoff/),
+`make leak` (one cell's retention current at ff_hot, stacked against a true 8T;
+outside CI).
 
 ## Files
 

@@ -40,3 +40,14 @@ of the canary pull-up instead of two, so each sink takes the replica's current, 
 what it did. The canary trip then lies where the pull-up carries the replica's current,
 about one code lower. The slower flip that a smaller sink gives is met by a longer
 dwell (DWELL_N 100, 2 us).
+
+## Result
+Chip runs with both changes (design runs, schematic, `signoff sim
+signoff/sweepkeep.toml chip --corner C`): the worst dwell-end error was 2.4 mV at tt,
+5.5 mV at ff_hot, 7.8 mV at sf_cold and 4.1 mV at fs_hot, and all 256 bits read back
+right at those four corners. The canaries tripped one code lower than with the two-to-one
+sink: code 4 at tt and sf_cold (5 before), 1 at ff_hot (3), 3 at fs_hot (4). The ss_cold
+run stops at 41 ns in the VDD ramp, for a cause of its own (note "Chip bench: the ss_cold
+run stops in the power-up ramp"). The reg bench's rail errors with the canaries holding 1
+are in the note "Regulator: the canaries' sinks pull the rail under the code in the
+calibration".
