@@ -1,66 +1,4 @@
 reg: sk_regulator with the real array as load, in retention and in the calibration
-* Start-up run (the locked iq_na): retention at code 15, bleed off, CAP_EN on, header
-* absent, word lines and bitlines of sk_array at 0 V (as under RET), data cells holding 0,
-* canary row holding 0 (the logic parks it so after the search), the canaries' sinks biased
-* by the regulator's own LKB, rail and cap starting at V(15). The regulator is enabled at
-* 0.5 us (the bias starts by itself) and the run lasts 40 us; every figure is an average
-* over 34-39 us, and the run voids the currents if the rail still moves by more than 0.5 mV
-* between 29-34 us and 34-39 us.
-*
-* Figures of the start-up run (nA, mV):
-*   iq_na        regulator current less what it delivers to the array:
-*                I(VDD into sk_regulator) - I(VRAIL into sk_array), i.e. OTA + bias + string
-*                + floor load + logic (the cap current is zero once settled).
-*   rail_err_mv  V(VRAIL) - V(15) = V(VRAIL) - 0.70 V.
-*   iarray_na    the array's own current from the rail (information).
-*   Copies at the same corner, each on its own supply or ammeter (they are the same leaves
-*   and the same sk_regpass/sk_regfloor blocks as in sk_regulator):
-*   itail_na     supply current of an sk_ota5t copy with both inputs at 0.25 V: its tail.
-*   ibias_na     supply current of an sk_bias copy.
-*   ibleed_na    sk_bleed copy, BLEED_EN high, its VRAIL pin at 0.70 V (ibleed0_na: 0.25 V).
-*   istring_na   sk_rstring copy at code 15, its VRAIL pin at 0.70 V.
-*   ifloor_na    sk_regfloor copy at 0.70 V.
-*   vceil_mv     the OTA ceiling: output of an sk_ota5t copy with INP 5 mV above INN = 0.25 V.
-*   Pass window (R10), from sk_regpass copies with their drains at 0.70 V (code 15, main1 on):
-*   imain_ceiling_na  main segments, gate at the OTA ceiling (the copy's output drives it);
-*   iboth_ceiling_na  main and big segments, gate at the ceiling;
-*   imain_floor_na    main segments, gate at 0.1 V;
-*   iboth_floor_na    main and big segments, gate at 0.1 V.
-*   imain0_ceiling_na, iboth0_ceiling_na: the same at code 0 (main1 off, drain at 0.25 V).
-*   Window: at ff_hot, main_ceiling < string + floor + array, both_ceiling < that + bleed;
-*   at ss_cold, main_floor > string + floor + array, both_floor > that + bleed.
-*
-* State runs, at codes N = 15, 7 and 0, V(N) = 0.25 V + 30 mV x N, word lines and bitlines
-* at 0 V, CAP_EN high, data cells holding 0:
-*   ret    retention: BLEED_EN low (big segment off), canaries parked at 0;
-*   cal1   calibration: BLEED_EN high (bleed and big segment on), canaries holding 1, so
-*          that every canary's sink loads the rail;
-*   cal0   calibration with the canaries at 0 (all flipped): bleed and big segment on with
-*          no sink load, the lightest load with the big segment on.
-* Each run starts with the regulator enabled: rail, cap, bias core and every cell are held
-* at their state's values by .ic for the operating point and released at 0 s (the bias
-* values are those the start-up run settled to); the sources of the copies are off. Not
-* uic: with uic the PSP devices start from their charge at 0 V on every terminal,
-* whatever .ic says, so the cells and the bias lose their state in the first step. At each
-* code one run is ret for 8 us and then, BLEED_EN raised, cal0 for 8 us; a second run is
-* cal1 for 8 us.
-* Every state's figures come from the last microsecond of its 8 us:
-*   rail_err_S_cN_mv   V(VRAIL) - V(N), state S, code N (average);
-*   drift_S_cN_mv      how far the rail moves in that microsecond (max - min);
-*   icanary_cal1_cN_na the canary row's current: the rail ammeter into sk_array in cal1
-*                      less the same in cal0 at the same code (the array and the canary
-*                      row share the rail pin), i.e. the 16 sinks and the change of the
-*                      canaries' own leakage between 1 and 0;
-*   canary_q_cal1_cN_mv  the lowest Q of the 16 canaries at the end of cal1;
-*   canaries_at1_cal1_cN how many of the 16 canaries still hold 1 there.
-* A state holds where every cell's stored difference at its end (QB - Q for a 0, Q - QB for
-* a 1) is at least half the rail. No rail_err or icanary figure is printed where the rail
-* has moved by 0.5 mV or more in the last microsecond, where a data cell has lost its 0, or
-* (ret, cal0) where a canary has lost its 0.
-* Below the canaries' trip (about 0.32-0.46 V by corner, so code 0 at every corner) a
-* canary cannot hold 1. There cal1 still prints the rail it settles to and the count of
-* canaries left at 1: a flipped canary draws nothing from its sink, so that run ends in
-* cal0 with the flipped canaries.
 
 .include $ROOT/spice/sk_regulator.spice
 .options klu
