@@ -39,7 +39,9 @@ areas and estimated wire loads. Nothing is drawn or extracted yet, so the rows t
 specification judges extracted are judged on the schematic until the core is drawn.
 "CI run" is `bash .ci/run` (`signoff run signoff/sweepkeep.toml`, whole) in a clean
 clone of commit c75e174, on 8 cores, which took 67 minutes and ended in
-SIGNOFF OPEN and '47 passed, 0 failed'. "Design run" is `signoff sim signoff/sweepkeep.toml BENCH
+SIGNOFF OPEN and '47 passed, 0 failed'; the commits after it change docs and
+comments only (the reg deck's header moved to a note, after which a design run at tt
+gave the same iq_na, 669.1 nA). "Design run" is `signoff sim signoff/sweepkeep.toml BENCH
 --corner C`. Every open row is in signoff/pending with its reason.
 
 | # | row | limit | figure | corner | netlist | run |
