@@ -360,7 +360,7 @@ destroy all
 * calibration's code range (0.25-0.70 V), and below it every fold costs gmin stepping
 * (minutes a sample, too long for ten samples at five corners). A cell that holds its
 * state down to 0.2 V prints no array_drv_mv, so the canary_margin row is not met there
-* and says so (docs/notes/array-canary-margin.md). Each segment starts from the written
+* and says so (note 'Array and canary: retention margin and canary speed'). Each segment starts from the written
 * state (.nodeset). A point that does not converge (a fold at a cold corner) ends its
 * segment; that point is taken as the loss.
 foreach pat 1 0
