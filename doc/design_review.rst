@@ -171,9 +171,10 @@ names the part of the work that brings its result.
        the first access follows at once.
      - wake_ns from the chip bench at every corner.
      - 121.4-121.8 ns at tt, ff_hot, sf_cold and fs_hot (chip, CI run); not
-       measured at ss_cold, the row's corner, whose run stops at 41 ns. The
-       header restores the rail in a cycle (its own bench run, 11 ns at
-       ss_cold, from the header's sizing); not simulated again here.
+       measured at ss_cold, the row's corner, whose run stops at 41 ns. At
+       sf_cold (1.08 V, -20 C) the header brings the rail from 0.43 V to 95%
+       of VDD 10.5 ns after its edge at wake (chip, CI run); the ss_cold
+       restore is not simulated yet.
    * - R15
      - The chip bench costs 35-78 min a corner and CI 75 min, because XSPICE
        devices force trtol to 1 and the pump and each step's end are dense.
