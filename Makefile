@@ -10,10 +10,11 @@
 #   make lvs                  the drawn core extracted and matched as signoff does, into build/extracted
 #   make rules                the project's own LU.b and wide-line spacing checks on the drawn core
 #   make png                  doc/sk_array_layout.png, the drawn core by KLayout
+#   make drvsweep             the array's own retention voltage below the drv bench's floor (not CI)
 BENCH  ?= chip
 CORNER ?= tt
 
-.PHONY: all netlist rtl sim leak check test clean layout drc lvs rules png
+.PHONY: all netlist rtl sim leak check test clean layout drc lvs rules png drvsweep
 all: netlist rtl
 
 netlist:
@@ -48,6 +49,9 @@ rules: layout
 
 png: layout
 	tclsh scripts/png.tcl
+
+drvsweep: netlist layout
+	tclsh scripts/drvsweep.tcl
 
 # signoff/sk_array.toml judges the drawn core
 check test: layout

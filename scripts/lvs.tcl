@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file dirname [info script]]/..]
 cd $root
-foreach file {build/layout/sk_array.gds build/layout/sk_array.spice} {
-    if {![file exists $file]} { puts stderr "lvs: $file is missing (make layout)"; exit 1 }
+foreach file {build/layout/sk_array.gds build/netlist/sk_array.spice} {
+    if {![file exists $file]} { puts stderr "lvs: $file is missing (make netlist layout)"; exit 1 }
 }
 
 # Magic's extraction and the match, as signoff makes them; the netlist goes to build/extracted.

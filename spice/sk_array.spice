@@ -1,62 +1,3 @@
-.subckt sk_rowwire WWL RWL WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3
-+ WBL2 WBL1 WBL0 WBLB15 WBLB14 WBLB13 WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3
-+ WBLB2 WBLB1 WBLB0 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1
-+ RBL0 VRAIL VSS
-* WIRE LOADS OF ONE ROW PITCH
-* Estimates until the core is drawn, for a 3.6 um x 2.4 um cell.
-CWWL WWL VSS 11.5f ; 57.6 um Metal2
-CRWL RWL VSS 11.5f ; 57.6 um Metal2
-CWBL15 WBL15 VSS 0.48f
-CWBLB15 WBLB15 VSS 0.48f
-CRBL15 RBL15 VSS 0.48f
-CWBL14 WBL14 VSS 0.48f
-CWBLB14 WBLB14 VSS 0.48f
-CRBL14 RBL14 VSS 0.48f
-CWBL13 WBL13 VSS 0.48f
-CWBLB13 WBLB13 VSS 0.48f
-CRBL13 RBL13 VSS 0.48f
-CWBL12 WBL12 VSS 0.48f
-CWBLB12 WBLB12 VSS 0.48f
-CRBL12 RBL12 VSS 0.48f
-CWBL11 WBL11 VSS 0.48f
-CWBLB11 WBLB11 VSS 0.48f
-CRBL11 RBL11 VSS 0.48f
-CWBL10 WBL10 VSS 0.48f
-CWBLB10 WBLB10 VSS 0.48f
-CRBL10 RBL10 VSS 0.48f
-CWBL9 WBL9 VSS 0.48f
-CWBLB9 WBLB9 VSS 0.48f
-CRBL9 RBL9 VSS 0.48f
-CWBL8 WBL8 VSS 0.48f
-CWBLB8 WBLB8 VSS 0.48f
-CRBL8 RBL8 VSS 0.48f
-CWBL7 WBL7 VSS 0.48f
-CWBLB7 WBLB7 VSS 0.48f
-CRBL7 RBL7 VSS 0.48f
-CWBL6 WBL6 VSS 0.48f
-CWBLB6 WBLB6 VSS 0.48f
-CRBL6 RBL6 VSS 0.48f
-CWBL5 WBL5 VSS 0.48f
-CWBLB5 WBLB5 VSS 0.48f
-CRBL5 RBL5 VSS 0.48f
-CWBL4 WBL4 VSS 0.48f
-CWBLB4 WBLB4 VSS 0.48f
-CRBL4 RBL4 VSS 0.48f
-CWBL3 WBL3 VSS 0.48f
-CWBLB3 WBLB3 VSS 0.48f
-CRBL3 RBL3 VSS 0.48f
-CWBL2 WBL2 VSS 0.48f
-CWBLB2 WBLB2 VSS 0.48f
-CRBL2 RBL2 VSS 0.48f
-CWBL1 WBL1 VSS 0.48f
-CWBLB1 WBLB1 VSS 0.48f
-CRBL1 RBL1 VSS 0.48f
-CWBL0 WBL0 VSS 0.48f
-CWBLB0 WBLB0 VSS 0.48f
-CRBL0 RBL0 VSS 0.48f
-CRAIL VRAIL VSS 30f ; 57.6 um Metal1 and the row's n-well
-.ends
-
 .subckt sk_row WWL RWL WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3 WBL2
 + WBL1 WBL0 WBLB15 WBLB14 WBLB13 WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3
 + WBLB2 WBLB1 WBLB0 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1
@@ -78,10 +19,6 @@ XC3 WWL RWL WBL3 WBLB3 RBL3 VRAIL VSS sk_cell8t
 XC2 WWL RWL WBL2 WBLB2 RBL2 VRAIL VSS sk_cell8t
 XC1 WWL RWL WBL1 WBLB1 RBL1 VRAIL VSS sk_cell8t
 XC0 WWL RWL WBL0 WBLB0 RBL0 VRAIL VSS sk_cell8t
-XW WWL RWL WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3 WBL2 WBL1 WBL0
-+ WBLB15 WBLB14 WBLB13 WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3 WBLB2 WBLB1
-+ WBLB0 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 VRAIL
-+ VSS sk_rowwire
 .ends
 
 .subckt sk_canrow WWL RWL WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3
@@ -89,7 +26,6 @@ XW WWL RWL WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL
 + WBLB2 WBLB1 WBLB0 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1
 + RBL0 VRAIL VSS LKB
 * CANARY ROW
-CLKB LKB VSS 11.5f ; 57.6 um Metal2
 XC15 WWL RWL WBL15 WBLB15 RBL15 VRAIL VSS LKB sk_canary8t
 XC14 WWL RWL WBL14 WBLB14 RBL14 VRAIL VSS LKB sk_canary8t
 XC13 WWL RWL WBL13 WBLB13 RBL13 VRAIL VSS LKB sk_canary8t
@@ -106,10 +42,6 @@ XC3 WWL RWL WBL3 WBLB3 RBL3 VRAIL VSS LKB sk_canary8t
 XC2 WWL RWL WBL2 WBLB2 RBL2 VRAIL VSS LKB sk_canary8t
 XC1 WWL RWL WBL1 WBLB1 RBL1 VRAIL VSS LKB sk_canary8t
 XC0 WWL RWL WBL0 WBLB0 RBL0 VRAIL VSS LKB sk_canary8t
-XW WWL RWL WBL15 WBL14 WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3 WBL2 WBL1 WBL0
-+ WBLB15 WBLB14 WBLB13 WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3 WBLB2 WBLB1
-+ WBLB0 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 VRAIL
-+ VSS sk_rowwire
 .ends
 
 * ARRAY

@@ -20,7 +20,10 @@ Cw q vss 10f
 
 * SUPPLIES AND REFERENCE
 * The run starts from all nodes at 0 V (uic), so the cells power up in whatever state they fall into.
-Vdd vdd 0 pwl(0 0 100n {vdd})
+* A 100 ns ramp with a corner every 5 ns: the corners keep the solver's steps short while the
+* latches and cells power up (note 'Chip bench: the NaN stops').
+Vdd vdd 0 pwl(0 0 5n {vdd*0.05} 10n {vdd*0.1} 15n {vdd*0.15} 20n {vdd*0.2} 25n {vdd*0.25} 30n {vdd*0.3} 35n {vdd*0.35} 40n {vdd*0.4} 45n {vdd*0.45} 50n {vdd*0.5} 
++ 55n {vdd*0.55} 60n {vdd*0.6} 65n {vdd*0.65} 70n {vdd*0.7} 75n {vdd*0.75} 80n {vdd*0.8} 85n {vdd*0.85} 90n {vdd*0.9} 95n {vdd*0.95} 100n {vdd})
 * VREF through 20 kohm, as from a bandgap divider
 Vref vref_s 0 0.25
 Rref vref_s vref 20k
@@ -196,10 +199,10 @@ Xl0 q0 vdd 0 tb_qload
 aq [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [dq15 dq14 dq13 dq12 dq11 dq10 dq9 dq8 dq7 dq6 dq5 dq4 dq3 dq2 dq1 dq0] adc_in
 
-* xtrtol=7 undoes the trtol=1 that XSPICE devices force on the whole deck. Damped trapezoidal
-* integration (xmu=0.4) in place of gear: gear stops at ss_cold in the VDD ramp, plain trapezoidal
-* rings and stops later (note 'Chip bench: damped trapezoidal integration').
-.options klu xtrtol=7 method=trap xmu=0.4
+* XSPICE devices force trtol=1 on the whole deck; xtrtol=14 sets it to twice the default. Gear,
+* because trapezoidal steps stop at ss_cold when the first header pulse powers the array
+* (note 'Chip bench: the NaN stops').
+.options klu xtrtol=14 method=gear
 
 .control
 save v(vrail) i(vamm) v(clk_m) v(done) v(xmac.wbl0) v(xmac.wblb0) v(xmac.rbl0)

@@ -47,6 +47,25 @@ Xarr z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z
 * (IBP, a PMOS gate, carries no current at VDD).
 .ic v(vrail)=0 v(xreg.cz)=0 v(xreg.ct)=0 v(xreg.xc.1)=0 v(xreg.xbias.nb)=0
 + v(xreg.xbias.rt)=0 v(xreg.ibp)={vdd} v(xreg.ibn)=0 v(lkb)=0
+* Q of every data cell at 0.2 V for the operating point, with the rail at 0 V: without it the
+* 256 cells sit between their states until the rail nears 0.6 V and then resolve together,
+* and at ss_cold the solver stops there (note "Deadrail bench: the regulator's start-up from a dead rail").
+.ic v(xarr.xr0.xc0.q)=0.2 v(xarr.xr0.xc1.q)=0.2 v(xarr.xr0.xc2.q)=0.2 v(xarr.xr0.xc3.q)=0.2 v(xarr.xr0.xc4.q)=0.2 v(xarr.xr0.xc5.q)=0.2 v(xarr.xr0.xc6.q)=0.2 v(xarr.xr0.xc7.q)=0.2 v(xarr.xr0.xc8.q)=0.2 v(xarr.xr0.xc9.q)=0.2 v(xarr.xr0.xc10.q)=0.2 v(xarr.xr0.xc11.q)=0.2 v(xarr.xr0.xc12.q)=0.2 v(xarr.xr0.xc13.q)=0.2 v(xarr.xr0.xc14.q)=0.2 v(xarr.xr0.xc15.q)=0.2
+.ic v(xarr.xr1.xc0.q)=0.2 v(xarr.xr1.xc1.q)=0.2 v(xarr.xr1.xc2.q)=0.2 v(xarr.xr1.xc3.q)=0.2 v(xarr.xr1.xc4.q)=0.2 v(xarr.xr1.xc5.q)=0.2 v(xarr.xr1.xc6.q)=0.2 v(xarr.xr1.xc7.q)=0.2 v(xarr.xr1.xc8.q)=0.2 v(xarr.xr1.xc9.q)=0.2 v(xarr.xr1.xc10.q)=0.2 v(xarr.xr1.xc11.q)=0.2 v(xarr.xr1.xc12.q)=0.2 v(xarr.xr1.xc13.q)=0.2 v(xarr.xr1.xc14.q)=0.2 v(xarr.xr1.xc15.q)=0.2
+.ic v(xarr.xr2.xc0.q)=0.2 v(xarr.xr2.xc1.q)=0.2 v(xarr.xr2.xc2.q)=0.2 v(xarr.xr2.xc3.q)=0.2 v(xarr.xr2.xc4.q)=0.2 v(xarr.xr2.xc5.q)=0.2 v(xarr.xr2.xc6.q)=0.2 v(xarr.xr2.xc7.q)=0.2 v(xarr.xr2.xc8.q)=0.2 v(xarr.xr2.xc9.q)=0.2 v(xarr.xr2.xc10.q)=0.2 v(xarr.xr2.xc11.q)=0.2 v(xarr.xr2.xc12.q)=0.2 v(xarr.xr2.xc13.q)=0.2 v(xarr.xr2.xc14.q)=0.2 v(xarr.xr2.xc15.q)=0.2
+.ic v(xarr.xr3.xc0.q)=0.2 v(xarr.xr3.xc1.q)=0.2 v(xarr.xr3.xc2.q)=0.2 v(xarr.xr3.xc3.q)=0.2 v(xarr.xr3.xc4.q)=0.2 v(xarr.xr3.xc5.q)=0.2 v(xarr.xr3.xc6.q)=0.2 v(xarr.xr3.xc7.q)=0.2 v(xarr.xr3.xc8.q)=0.2 v(xarr.xr3.xc9.q)=0.2 v(xarr.xr3.xc10.q)=0.2 v(xarr.xr3.xc11.q)=0.2 v(xarr.xr3.xc12.q)=0.2 v(xarr.xr3.xc13.q)=0.2 v(xarr.xr3.xc14.q)=0.2 v(xarr.xr3.xc15.q)=0.2
+.ic v(xarr.xr4.xc0.q)=0.2 v(xarr.xr4.xc1.q)=0.2 v(xarr.xr4.xc2.q)=0.2 v(xarr.xr4.xc3.q)=0.2 v(xarr.xr4.xc4.q)=0.2 v(xarr.xr4.xc5.q)=0.2 v(xarr.xr4.xc6.q)=0.2 v(xarr.xr4.xc7.q)=0.2 v(xarr.xr4.xc8.q)=0.2 v(xarr.xr4.xc9.q)=0.2 v(xarr.xr4.xc10.q)=0.2 v(xarr.xr4.xc11.q)=0.2 v(xarr.xr4.xc12.q)=0.2 v(xarr.xr4.xc13.q)=0.2 v(xarr.xr4.xc14.q)=0.2 v(xarr.xr4.xc15.q)=0.2
+.ic v(xarr.xr5.xc0.q)=0.2 v(xarr.xr5.xc1.q)=0.2 v(xarr.xr5.xc2.q)=0.2 v(xarr.xr5.xc3.q)=0.2 v(xarr.xr5.xc4.q)=0.2 v(xarr.xr5.xc5.q)=0.2 v(xarr.xr5.xc6.q)=0.2 v(xarr.xr5.xc7.q)=0.2 v(xarr.xr5.xc8.q)=0.2 v(xarr.xr5.xc9.q)=0.2 v(xarr.xr5.xc10.q)=0.2 v(xarr.xr5.xc11.q)=0.2 v(xarr.xr5.xc12.q)=0.2 v(xarr.xr5.xc13.q)=0.2 v(xarr.xr5.xc14.q)=0.2 v(xarr.xr5.xc15.q)=0.2
+.ic v(xarr.xr6.xc0.q)=0.2 v(xarr.xr6.xc1.q)=0.2 v(xarr.xr6.xc2.q)=0.2 v(xarr.xr6.xc3.q)=0.2 v(xarr.xr6.xc4.q)=0.2 v(xarr.xr6.xc5.q)=0.2 v(xarr.xr6.xc6.q)=0.2 v(xarr.xr6.xc7.q)=0.2 v(xarr.xr6.xc8.q)=0.2 v(xarr.xr6.xc9.q)=0.2 v(xarr.xr6.xc10.q)=0.2 v(xarr.xr6.xc11.q)=0.2 v(xarr.xr6.xc12.q)=0.2 v(xarr.xr6.xc13.q)=0.2 v(xarr.xr6.xc14.q)=0.2 v(xarr.xr6.xc15.q)=0.2
+.ic v(xarr.xr7.xc0.q)=0.2 v(xarr.xr7.xc1.q)=0.2 v(xarr.xr7.xc2.q)=0.2 v(xarr.xr7.xc3.q)=0.2 v(xarr.xr7.xc4.q)=0.2 v(xarr.xr7.xc5.q)=0.2 v(xarr.xr7.xc6.q)=0.2 v(xarr.xr7.xc7.q)=0.2 v(xarr.xr7.xc8.q)=0.2 v(xarr.xr7.xc9.q)=0.2 v(xarr.xr7.xc10.q)=0.2 v(xarr.xr7.xc11.q)=0.2 v(xarr.xr7.xc12.q)=0.2 v(xarr.xr7.xc13.q)=0.2 v(xarr.xr7.xc14.q)=0.2 v(xarr.xr7.xc15.q)=0.2
+.ic v(xarr.xr8.xc0.q)=0.2 v(xarr.xr8.xc1.q)=0.2 v(xarr.xr8.xc2.q)=0.2 v(xarr.xr8.xc3.q)=0.2 v(xarr.xr8.xc4.q)=0.2 v(xarr.xr8.xc5.q)=0.2 v(xarr.xr8.xc6.q)=0.2 v(xarr.xr8.xc7.q)=0.2 v(xarr.xr8.xc8.q)=0.2 v(xarr.xr8.xc9.q)=0.2 v(xarr.xr8.xc10.q)=0.2 v(xarr.xr8.xc11.q)=0.2 v(xarr.xr8.xc12.q)=0.2 v(xarr.xr8.xc13.q)=0.2 v(xarr.xr8.xc14.q)=0.2 v(xarr.xr8.xc15.q)=0.2
+.ic v(xarr.xr9.xc0.q)=0.2 v(xarr.xr9.xc1.q)=0.2 v(xarr.xr9.xc2.q)=0.2 v(xarr.xr9.xc3.q)=0.2 v(xarr.xr9.xc4.q)=0.2 v(xarr.xr9.xc5.q)=0.2 v(xarr.xr9.xc6.q)=0.2 v(xarr.xr9.xc7.q)=0.2 v(xarr.xr9.xc8.q)=0.2 v(xarr.xr9.xc9.q)=0.2 v(xarr.xr9.xc10.q)=0.2 v(xarr.xr9.xc11.q)=0.2 v(xarr.xr9.xc12.q)=0.2 v(xarr.xr9.xc13.q)=0.2 v(xarr.xr9.xc14.q)=0.2 v(xarr.xr9.xc15.q)=0.2
+.ic v(xarr.xr10.xc0.q)=0.2 v(xarr.xr10.xc1.q)=0.2 v(xarr.xr10.xc2.q)=0.2 v(xarr.xr10.xc3.q)=0.2 v(xarr.xr10.xc4.q)=0.2 v(xarr.xr10.xc5.q)=0.2 v(xarr.xr10.xc6.q)=0.2 v(xarr.xr10.xc7.q)=0.2 v(xarr.xr10.xc8.q)=0.2 v(xarr.xr10.xc9.q)=0.2 v(xarr.xr10.xc10.q)=0.2 v(xarr.xr10.xc11.q)=0.2 v(xarr.xr10.xc12.q)=0.2 v(xarr.xr10.xc13.q)=0.2 v(xarr.xr10.xc14.q)=0.2 v(xarr.xr10.xc15.q)=0.2
+.ic v(xarr.xr11.xc0.q)=0.2 v(xarr.xr11.xc1.q)=0.2 v(xarr.xr11.xc2.q)=0.2 v(xarr.xr11.xc3.q)=0.2 v(xarr.xr11.xc4.q)=0.2 v(xarr.xr11.xc5.q)=0.2 v(xarr.xr11.xc6.q)=0.2 v(xarr.xr11.xc7.q)=0.2 v(xarr.xr11.xc8.q)=0.2 v(xarr.xr11.xc9.q)=0.2 v(xarr.xr11.xc10.q)=0.2 v(xarr.xr11.xc11.q)=0.2 v(xarr.xr11.xc12.q)=0.2 v(xarr.xr11.xc13.q)=0.2 v(xarr.xr11.xc14.q)=0.2 v(xarr.xr11.xc15.q)=0.2
+.ic v(xarr.xr12.xc0.q)=0.2 v(xarr.xr12.xc1.q)=0.2 v(xarr.xr12.xc2.q)=0.2 v(xarr.xr12.xc3.q)=0.2 v(xarr.xr12.xc4.q)=0.2 v(xarr.xr12.xc5.q)=0.2 v(xarr.xr12.xc6.q)=0.2 v(xarr.xr12.xc7.q)=0.2 v(xarr.xr12.xc8.q)=0.2 v(xarr.xr12.xc9.q)=0.2 v(xarr.xr12.xc10.q)=0.2 v(xarr.xr12.xc11.q)=0.2 v(xarr.xr12.xc12.q)=0.2 v(xarr.xr12.xc13.q)=0.2 v(xarr.xr12.xc14.q)=0.2 v(xarr.xr12.xc15.q)=0.2
+.ic v(xarr.xr13.xc0.q)=0.2 v(xarr.xr13.xc1.q)=0.2 v(xarr.xr13.xc2.q)=0.2 v(xarr.xr13.xc3.q)=0.2 v(xarr.xr13.xc4.q)=0.2 v(xarr.xr13.xc5.q)=0.2 v(xarr.xr13.xc6.q)=0.2 v(xarr.xr13.xc7.q)=0.2 v(xarr.xr13.xc8.q)=0.2 v(xarr.xr13.xc9.q)=0.2 v(xarr.xr13.xc10.q)=0.2 v(xarr.xr13.xc11.q)=0.2 v(xarr.xr13.xc12.q)=0.2 v(xarr.xr13.xc13.q)=0.2 v(xarr.xr13.xc14.q)=0.2 v(xarr.xr13.xc15.q)=0.2
+.ic v(xarr.xr14.xc0.q)=0.2 v(xarr.xr14.xc1.q)=0.2 v(xarr.xr14.xc2.q)=0.2 v(xarr.xr14.xc3.q)=0.2 v(xarr.xr14.xc4.q)=0.2 v(xarr.xr14.xc5.q)=0.2 v(xarr.xr14.xc6.q)=0.2 v(xarr.xr14.xc7.q)=0.2 v(xarr.xr14.xc8.q)=0.2 v(xarr.xr14.xc9.q)=0.2 v(xarr.xr14.xc10.q)=0.2 v(xarr.xr14.xc11.q)=0.2 v(xarr.xr14.xc12.q)=0.2 v(xarr.xr14.xc13.q)=0.2 v(xarr.xr14.xc14.q)=0.2 v(xarr.xr14.xc15.q)=0.2
+.ic v(xarr.xr15.xc0.q)=0.2 v(xarr.xr15.xc1.q)=0.2 v(xarr.xr15.xc2.q)=0.2 v(xarr.xr15.xc3.q)=0.2 v(xarr.xr15.xc4.q)=0.2 v(xarr.xr15.xc5.q)=0.2 v(xarr.xr15.xc6.q)=0.2 v(xarr.xr15.xc7.q)=0.2 v(xarr.xr15.xc8.q)=0.2 v(xarr.xr15.xc9.q)=0.2 v(xarr.xr15.xc10.q)=0.2 v(xarr.xr15.xc11.q)=0.2 v(xarr.xr15.xc12.q)=0.2 v(xarr.xr15.xc13.q)=0.2 v(xarr.xr15.xc14.q)=0.2 v(xarr.xr15.xc15.q)=0.2
 
 * SAVED VECTORS
 .save v(vrail) v(target) v(en) v(xreg.xbias.rt) v(xreg.tap) v(vref) i(vam) v(xreg.g)
@@ -67,13 +86,9 @@ meas tran iarr_end avg i(vam) from=148u to=150u
 let drift_mv = abs(rail_end - rail_before)*1000
 let tap_err_mv = (tap_end - v(vref)[last])*1000
 let iarray_na = iarr_end*1e9
-let canaries_at1 = 0
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  set nq = "xarr.xr16.xc{$c}.q"
-  set nqb = "xarr.xr16.xc{$c}.qb"
-  let s = (v($nq)[last] - v($nqb)[last])/rail_end
-  let canaries_at1 = canaries_at1 + (s ge 0.5)
-end
+compose cq values v(xarr.xr16.xc0.q)[last] v(xarr.xr16.xc1.q)[last] v(xarr.xr16.xc2.q)[last] v(xarr.xr16.xc3.q)[last] v(xarr.xr16.xc4.q)[last] v(xarr.xr16.xc5.q)[last] v(xarr.xr16.xc6.q)[last] v(xarr.xr16.xc7.q)[last] v(xarr.xr16.xc8.q)[last] v(xarr.xr16.xc9.q)[last] v(xarr.xr16.xc10.q)[last] v(xarr.xr16.xc11.q)[last] v(xarr.xr16.xc12.q)[last] v(xarr.xr16.xc13.q)[last] v(xarr.xr16.xc14.q)[last] v(xarr.xr16.xc15.q)[last]
+compose cqb values v(xarr.xr16.xc0.qb)[last] v(xarr.xr16.xc1.qb)[last] v(xarr.xr16.xc2.qb)[last] v(xarr.xr16.xc3.qb)[last] v(xarr.xr16.xc4.qb)[last] v(xarr.xr16.xc5.qb)[last] v(xarr.xr16.xc6.qb)[last] v(xarr.xr16.xc7.qb)[last] v(xarr.xr16.xc8.qb)[last] v(xarr.xr16.xc9.qb)[last] v(xarr.xr16.xc10.qb)[last] v(xarr.xr16.xc11.qb)[last] v(xarr.xr16.xc12.qb)[last] v(xarr.xr16.xc13.qb)[last] v(xarr.xr16.xc14.qb)[last] v(xarr.xr16.xc15.qb)[last]
+let canaries_at1 = mean((cq - cqb)/rail_end ge 0.5)*16
 print drift_mv tap_err_mv iarray_na canaries_at1
 
 * START-UP TIMES

@@ -1,100 +1,39 @@
-* drv: retention of sk_array with every word line low and the write and read bitlines
-* parked at 0 V through a source resistance, as under RET. The canaries' sinks are biased
-* from a copy of the regulator's bias path (sk_bias and sk_lkbias, REG_EN high).
-*   array_drv_mv   highest rail at which any of the 256 array cells has lost its state:
-*                  a static downward DC sweep of the rail (continuation from the written
-*                  state given by .nodeset), once storing all 0 and once all 1; the canary
-*                  row holds 0 in both (its sinks then carry no current), so it cannot
-*                  disturb the array's sweep; 0.5 V down to the floor (0.2025 V) in 2.5 mV
-*                  steps. Where every cell holds its state down to the floor, the floor is
-*                  printed: an upper bound of the array's retention voltage (and
-*                  array_drv_at_floor = 1), so that margin_mv is then a lower bound
-*   canary_trip_mv the calibration's own step, dwell and restore, in 5 mV steps: all rows
-*                  written to 1 at VDD, rail descent (100 ns ramp), 2 us at the step
-*                  voltage (the controller's settle and dwell), restore to VDD (300 ns
-*                  ramp: with mismatch a 2-100 ns ramp stops on 'timestep too small'), read
-*                  the canaries' state 170 ns later; the trip is the highest step at which
-*                  any of the 16 canaries no longer holds 1. The steps start two steps
-*                  above the canaries' static trip, from a DC sweep in the same run (0.7 V
-*                  down, stopping after the first canary's fold), and go down to 40 mV
-*                  below it.
-*   margin_mv      canary_trip_mv - array_drv_mv
-*   canary_flip_ns one code (30 mV) below canary_trip_mv: time from the rail's arrival at
-*                  the step to the first canary whose Q falls below its QB (the controller
-*                  reads the word once the dwell ends; the aim is a third of the 1 us dwell)
-*   canary_flips_333ns  how many of the 16 canaries have flipped by 333 ns in that run
-*   lkbias_na      supply current of the sk_lkbias copy (its replicas), operating point
-*   cell_leak_na   rail current at array_drv + 150 mV over 272 cells (canaries at 0)
-* A cell has lost its state where its stored difference (Q-QB for a 1) has fallen below
-* 20 % of the rail: flipped, or faded towards the metastable point.
-* A figure whose sweep, transient or check failed is not printed.
+* drv: retention of sk_array and the canaries' trip, with mismatch
 
-.param pt=0.6 pq=0.6 pc=0
-.options itl2=500 abstol=1e-15 klu
-* itl2: let Newton follow a cell's fold in the DC sweep instead of restarting the whole
-* array from scratch; abstol below the fA leakage of the cold corners
+.param pt={vdd} pq={vdd} pc=0
+* the array sweep's floor; `make drvsweep` sets it lower, outside CI
+.param drv_floor=0.2025
+.csparam drv_floor_v={drv_floor}
+.options itl2=50 abstol=1e-15 klu
+* abstol below the fA leakage of the cold corners
 
+* SUPPLY AND RAIL
 vvdd vdd 0 {vdd}
-* rail: swept in DC; in the transient a step from VDD to the step voltage and back,
-* through the source resistance of a header switch
-vrl rsrc 0 dc 0.6 pulse({vdd} 0.3 30n 100n 300n 2u 10u)
-rrl rsrc VRAIL 100
-* write word lines: all rows written at once at the start of each transient step
-vwwl wwls 0 pulse(0 {vdd} 5n 150p 150p 10n 1)
-* write data: WBL at VDD for the write, then parked at 0 V; WBLB parked at 0 V
-vwbl wbls 0 pulse(0 {vdd} 1n 150p 150p 20n 1)
+* Flat pulse: a DC point that falls back on the transient operating point shows by its
+* rail at VDD. Each step sets its own pulse.
+vrl VRAIL 0 pulse({vdd} {vdd} 0 1n 1n 1u 2u)
+
+* WORD LINES LOW, BITLINES PARKED AT 0 V
+* Word lines on the source itself: through 1 kohm, a step stopped at WWL16.
 vpark park 0 0
 
-rwwl16 wwls WWL16 1k
-rwwl15 wwls WWL15 1k
-rwwl14 wwls WWL14 1k
-rwwl13 wwls WWL13 1k
-rwwl12 wwls WWL12 1k
-rwwl11 wwls WWL11 1k
-rwwl10 wwls WWL10 1k
-rwwl9 wwls WWL9 1k
-rwwl8 wwls WWL8 1k
-rwwl7 wwls WWL7 1k
-rwwl6 wwls WWL6 1k
-rwwl5 wwls WWL5 1k
-rwwl4 wwls WWL4 1k
-rwwl3 wwls WWL3 1k
-rwwl2 wwls WWL2 1k
-rwwl1 wwls WWL1 1k
-rwwl0 wwls WWL0 1k
-rrwl16 park RWL16 1k
-rrwl15 park RWL15 1k
-rrwl14 park RWL14 1k
-rrwl13 park RWL13 1k
-rrwl12 park RWL12 1k
-rrwl11 park RWL11 1k
-rrwl10 park RWL10 1k
-rrwl9 park RWL9 1k
-rrwl8 park RWL8 1k
-rrwl7 park RWL7 1k
-rrwl6 park RWL6 1k
-rrwl5 park RWL5 1k
-rrwl4 park RWL4 1k
-rrwl3 park RWL3 1k
-rrwl2 park RWL2 1k
-rrwl1 park RWL1 1k
-rrwl0 park RWL0 1k
-rwbl15 wbls WBL15 2k
-rwbl14 wbls WBL14 2k
-rwbl13 wbls WBL13 2k
-rwbl12 wbls WBL12 2k
-rwbl11 wbls WBL11 2k
-rwbl10 wbls WBL10 2k
-rwbl9 wbls WBL9 2k
-rwbl8 wbls WBL8 2k
-rwbl7 wbls WBL7 2k
-rwbl6 wbls WBL6 2k
-rwbl5 wbls WBL5 2k
-rwbl4 wbls WBL4 2k
-rwbl3 wbls WBL3 2k
-rwbl2 wbls WBL2 2k
-rwbl1 wbls WBL1 2k
-rwbl0 wbls WBL0 2k
+* bitlines through a source resistance, as under RET
+rwbl15 park WBL15 2k
+rwbl14 park WBL14 2k
+rwbl13 park WBL13 2k
+rwbl12 park WBL12 2k
+rwbl11 park WBL11 2k
+rwbl10 park WBL10 2k
+rwbl9 park WBL9 2k
+rwbl8 park WBL8 2k
+rwbl7 park WBL7 2k
+rwbl6 park WBL6 2k
+rwbl5 park WBL5 2k
+rwbl4 park WBL4 2k
+rwbl3 park WBL3 2k
+rwbl2 park WBL2 2k
+rwbl1 park WBL1 2k
+rwbl0 park WBL0 2k
 rwblb15 park WBLB15 2k
 rwblb14 park WBLB14 2k
 rwblb13 park WBLB13 2k
@@ -128,26 +67,24 @@ rrbl2 park RBL2 2k
 rrbl1 park RBL1 2k
 rrbl0 park RBL0 2k
 
-xa WWL16 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 RWL16
-+ RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WBL15 WBL14
+xa park park park park park park park park park park park park park park park park park park
++ park park park park park park park park park park park park park park park park WBL15 WBL14
 + WBL13 WBL12 WBL11 WBL10 WBL9 WBL8 WBL7 WBL6 WBL5 WBL4 WBL3 WBL2 WBL1 WBL0 WBLB15 WBLB14 WBLB13
 + WBLB12 WBLB11 WBLB10 WBLB9 WBLB8 WBLB7 WBLB6 WBLB5 WBLB4 WBLB3 WBLB2 WBLB1 WBLB0 RBL15 RBL14 RBL13
 + RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 VRAIL 0 LKB sk_array
 
-* the canaries' sink bias: a copy of the regulator's bias (sk_bias) and sk_lkbias, enabled;
-* vlkb measures sk_lkbias's supply current
+* CANARY SINK BIAS
+* copies of the regulator's sk_bias and sk_lkbias, enabled
 xbias vdd ibp ibn vdd 0 sk_bias
 vlkb vdd vdlk 0
 xlkb vdd ibp LKB vdlk 0 sk_lkbias
-* the bias's own operating point, found once and then given to every later analysis, so
-* that Newton starts there and no gmin stepping scrambles the cells' written state
 .param pnb=0.45 prt=0.25 pibn=0.25 pibp={vdd-0.35} plkb=0.15
 .nodeset v(xbias.nb)={pnb} v(xbias.rt)={prt} v(ibn)={pibn} v(ibp)={pibp} v(lkb)={plkb}
 + v(xbias.su)=0 v(xbias.s1)={vdd} v(xbias.enb)=0 v(xlkb.enb)=0
 
-* the written state at the top of each DC sweep (pt = 0.6 V; VDD for the transient): Q of
-* every array cell at pq and QB at pt - pq, likewise the canaries with pc (both nodes given:
-* the mismatched array converges at once, and no cell starts near its metastable point)
+* WRITTEN STATE
+* Q at pq and QB at pt - pq in the array, Q at pc and QB at pt - pc in the canaries.
+* Both nodes are given, so that no mismatched cell starts near its metastable point.
 .nodeset v(xa.xr16.xc15.q)={pc} v(xa.xr16.xc14.q)={pc} v(xa.xr16.xc13.q)={pc} v(xa.xr16.xc12.q)={pc}
 + v(xa.xr16.xc11.q)={pc} v(xa.xr16.xc10.q)={pc} v(xa.xr16.xc9.q)={pc} v(xa.xr16.xc8.q)={pc}
 + v(xa.xr16.xc7.q)={pc} v(xa.xr16.xc6.q)={pc} v(xa.xr16.xc5.q)={pc} v(xa.xr16.xc4.q)={pc}
@@ -320,17 +257,113 @@ xlkb vdd ibp LKB vdlk 0 sk_lkbias
 + v(xa.xr0.xc0.qb)={pt-pq}
 
 .control
-* Scalars are carried from one analysis to the next as shell variables (set), since a
-* vector made by let lives only in the plot of its analysis.
 set num_threads=1
-* a DC point that fails to converge (a cell's fold at a cold corner) ends its sweep
-* quickly instead of in a long transient operating point
+option noinit
+* a short transient operating point where gmin and source stepping fail
 optran 1 1 1 10n 100n 0
 set ok = 1
 set drvmax = -1
 set drvfloor = 0
+set ileak0 = -1
+let flv = drv_floor_v
+let flx = flv + 0.0001
+set fl = "$&flv"
+set flx = "$&flx"
 
-* ---- the bias copy's operating point, and sk_lkbias's supply current ----
+* NETS
+* written out, as only literal names reach the flat nets of the extracted core
+set aq = ( xa.xr0.xc0.q xa.xr0.xc1.q xa.xr0.xc2.q xa.xr0.xc3.q xa.xr0.xc4.q xa.xr0.xc5.q
++ xa.xr0.xc6.q xa.xr0.xc7.q xa.xr0.xc8.q xa.xr0.xc9.q xa.xr0.xc10.q xa.xr0.xc11.q xa.xr0.xc12.q
++ xa.xr0.xc13.q xa.xr0.xc14.q xa.xr0.xc15.q xa.xr1.xc0.q xa.xr1.xc1.q xa.xr1.xc2.q xa.xr1.xc3.q
++ xa.xr1.xc4.q xa.xr1.xc5.q xa.xr1.xc6.q xa.xr1.xc7.q xa.xr1.xc8.q xa.xr1.xc9.q xa.xr1.xc10.q
++ xa.xr1.xc11.q xa.xr1.xc12.q xa.xr1.xc13.q xa.xr1.xc14.q xa.xr1.xc15.q xa.xr2.xc0.q
++ xa.xr2.xc1.q xa.xr2.xc2.q xa.xr2.xc3.q xa.xr2.xc4.q xa.xr2.xc5.q xa.xr2.xc6.q xa.xr2.xc7.q
++ xa.xr2.xc8.q xa.xr2.xc9.q xa.xr2.xc10.q xa.xr2.xc11.q xa.xr2.xc12.q xa.xr2.xc13.q
++ xa.xr2.xc14.q xa.xr2.xc15.q xa.xr3.xc0.q xa.xr3.xc1.q xa.xr3.xc2.q xa.xr3.xc3.q xa.xr3.xc4.q
++ xa.xr3.xc5.q xa.xr3.xc6.q xa.xr3.xc7.q xa.xr3.xc8.q xa.xr3.xc9.q xa.xr3.xc10.q xa.xr3.xc11.q
++ xa.xr3.xc12.q xa.xr3.xc13.q xa.xr3.xc14.q xa.xr3.xc15.q xa.xr4.xc0.q xa.xr4.xc1.q xa.xr4.xc2.q
++ xa.xr4.xc3.q xa.xr4.xc4.q xa.xr4.xc5.q xa.xr4.xc6.q xa.xr4.xc7.q xa.xr4.xc8.q xa.xr4.xc9.q
++ xa.xr4.xc10.q xa.xr4.xc11.q xa.xr4.xc12.q xa.xr4.xc13.q xa.xr4.xc14.q xa.xr4.xc15.q
++ xa.xr5.xc0.q xa.xr5.xc1.q xa.xr5.xc2.q xa.xr5.xc3.q xa.xr5.xc4.q xa.xr5.xc5.q xa.xr5.xc6.q
++ xa.xr5.xc7.q xa.xr5.xc8.q xa.xr5.xc9.q xa.xr5.xc10.q xa.xr5.xc11.q xa.xr5.xc12.q xa.xr5.xc13.q
++ xa.xr5.xc14.q xa.xr5.xc15.q xa.xr6.xc0.q xa.xr6.xc1.q xa.xr6.xc2.q xa.xr6.xc3.q xa.xr6.xc4.q
++ xa.xr6.xc5.q xa.xr6.xc6.q xa.xr6.xc7.q xa.xr6.xc8.q xa.xr6.xc9.q xa.xr6.xc10.q xa.xr6.xc11.q
++ xa.xr6.xc12.q xa.xr6.xc13.q xa.xr6.xc14.q xa.xr6.xc15.q xa.xr7.xc0.q xa.xr7.xc1.q xa.xr7.xc2.q
++ xa.xr7.xc3.q xa.xr7.xc4.q xa.xr7.xc5.q xa.xr7.xc6.q xa.xr7.xc7.q xa.xr7.xc8.q xa.xr7.xc9.q
++ xa.xr7.xc10.q xa.xr7.xc11.q xa.xr7.xc12.q xa.xr7.xc13.q xa.xr7.xc14.q xa.xr7.xc15.q
++ xa.xr8.xc0.q xa.xr8.xc1.q xa.xr8.xc2.q xa.xr8.xc3.q xa.xr8.xc4.q xa.xr8.xc5.q xa.xr8.xc6.q
++ xa.xr8.xc7.q xa.xr8.xc8.q xa.xr8.xc9.q xa.xr8.xc10.q xa.xr8.xc11.q xa.xr8.xc12.q xa.xr8.xc13.q
++ xa.xr8.xc14.q xa.xr8.xc15.q xa.xr9.xc0.q xa.xr9.xc1.q xa.xr9.xc2.q xa.xr9.xc3.q xa.xr9.xc4.q
++ xa.xr9.xc5.q xa.xr9.xc6.q xa.xr9.xc7.q xa.xr9.xc8.q xa.xr9.xc9.q xa.xr9.xc10.q xa.xr9.xc11.q
++ xa.xr9.xc12.q xa.xr9.xc13.q xa.xr9.xc14.q xa.xr9.xc15.q xa.xr10.xc0.q xa.xr10.xc1.q
++ xa.xr10.xc2.q xa.xr10.xc3.q xa.xr10.xc4.q xa.xr10.xc5.q xa.xr10.xc6.q xa.xr10.xc7.q
++ xa.xr10.xc8.q xa.xr10.xc9.q xa.xr10.xc10.q xa.xr10.xc11.q xa.xr10.xc12.q xa.xr10.xc13.q
++ xa.xr10.xc14.q xa.xr10.xc15.q xa.xr11.xc0.q xa.xr11.xc1.q xa.xr11.xc2.q xa.xr11.xc3.q
++ xa.xr11.xc4.q xa.xr11.xc5.q xa.xr11.xc6.q xa.xr11.xc7.q xa.xr11.xc8.q xa.xr11.xc9.q
++ xa.xr11.xc10.q xa.xr11.xc11.q xa.xr11.xc12.q xa.xr11.xc13.q xa.xr11.xc14.q xa.xr11.xc15.q
++ xa.xr12.xc0.q xa.xr12.xc1.q xa.xr12.xc2.q xa.xr12.xc3.q xa.xr12.xc4.q xa.xr12.xc5.q
++ xa.xr12.xc6.q xa.xr12.xc7.q xa.xr12.xc8.q xa.xr12.xc9.q xa.xr12.xc10.q xa.xr12.xc11.q
++ xa.xr12.xc12.q xa.xr12.xc13.q xa.xr12.xc14.q xa.xr12.xc15.q xa.xr13.xc0.q xa.xr13.xc1.q
++ xa.xr13.xc2.q xa.xr13.xc3.q xa.xr13.xc4.q xa.xr13.xc5.q xa.xr13.xc6.q xa.xr13.xc7.q
++ xa.xr13.xc8.q xa.xr13.xc9.q xa.xr13.xc10.q xa.xr13.xc11.q xa.xr13.xc12.q xa.xr13.xc13.q
++ xa.xr13.xc14.q xa.xr13.xc15.q xa.xr14.xc0.q xa.xr14.xc1.q xa.xr14.xc2.q xa.xr14.xc3.q
++ xa.xr14.xc4.q xa.xr14.xc5.q xa.xr14.xc6.q xa.xr14.xc7.q xa.xr14.xc8.q xa.xr14.xc9.q
++ xa.xr14.xc10.q xa.xr14.xc11.q xa.xr14.xc12.q xa.xr14.xc13.q xa.xr14.xc14.q xa.xr14.xc15.q
++ xa.xr15.xc0.q xa.xr15.xc1.q xa.xr15.xc2.q xa.xr15.xc3.q xa.xr15.xc4.q xa.xr15.xc5.q
++ xa.xr15.xc6.q xa.xr15.xc7.q xa.xr15.xc8.q xa.xr15.xc9.q xa.xr15.xc10.q xa.xr15.xc11.q
++ xa.xr15.xc12.q xa.xr15.xc13.q xa.xr15.xc14.q xa.xr15.xc15.q )
+set aqb = ( xa.xr0.xc0.qb xa.xr0.xc1.qb xa.xr0.xc2.qb xa.xr0.xc3.qb xa.xr0.xc4.qb xa.xr0.xc5.qb
++ xa.xr0.xc6.qb xa.xr0.xc7.qb xa.xr0.xc8.qb xa.xr0.xc9.qb xa.xr0.xc10.qb xa.xr0.xc11.qb
++ xa.xr0.xc12.qb xa.xr0.xc13.qb xa.xr0.xc14.qb xa.xr0.xc15.qb xa.xr1.xc0.qb xa.xr1.xc1.qb
++ xa.xr1.xc2.qb xa.xr1.xc3.qb xa.xr1.xc4.qb xa.xr1.xc5.qb xa.xr1.xc6.qb xa.xr1.xc7.qb
++ xa.xr1.xc8.qb xa.xr1.xc9.qb xa.xr1.xc10.qb xa.xr1.xc11.qb xa.xr1.xc12.qb xa.xr1.xc13.qb
++ xa.xr1.xc14.qb xa.xr1.xc15.qb xa.xr2.xc0.qb xa.xr2.xc1.qb xa.xr2.xc2.qb xa.xr2.xc3.qb
++ xa.xr2.xc4.qb xa.xr2.xc5.qb xa.xr2.xc6.qb xa.xr2.xc7.qb xa.xr2.xc8.qb xa.xr2.xc9.qb
++ xa.xr2.xc10.qb xa.xr2.xc11.qb xa.xr2.xc12.qb xa.xr2.xc13.qb xa.xr2.xc14.qb xa.xr2.xc15.qb
++ xa.xr3.xc0.qb xa.xr3.xc1.qb xa.xr3.xc2.qb xa.xr3.xc3.qb xa.xr3.xc4.qb xa.xr3.xc5.qb
++ xa.xr3.xc6.qb xa.xr3.xc7.qb xa.xr3.xc8.qb xa.xr3.xc9.qb xa.xr3.xc10.qb xa.xr3.xc11.qb
++ xa.xr3.xc12.qb xa.xr3.xc13.qb xa.xr3.xc14.qb xa.xr3.xc15.qb xa.xr4.xc0.qb xa.xr4.xc1.qb
++ xa.xr4.xc2.qb xa.xr4.xc3.qb xa.xr4.xc4.qb xa.xr4.xc5.qb xa.xr4.xc6.qb xa.xr4.xc7.qb
++ xa.xr4.xc8.qb xa.xr4.xc9.qb xa.xr4.xc10.qb xa.xr4.xc11.qb xa.xr4.xc12.qb xa.xr4.xc13.qb
++ xa.xr4.xc14.qb xa.xr4.xc15.qb xa.xr5.xc0.qb xa.xr5.xc1.qb xa.xr5.xc2.qb xa.xr5.xc3.qb
++ xa.xr5.xc4.qb xa.xr5.xc5.qb xa.xr5.xc6.qb xa.xr5.xc7.qb xa.xr5.xc8.qb xa.xr5.xc9.qb
++ xa.xr5.xc10.qb xa.xr5.xc11.qb xa.xr5.xc12.qb xa.xr5.xc13.qb xa.xr5.xc14.qb xa.xr5.xc15.qb
++ xa.xr6.xc0.qb xa.xr6.xc1.qb xa.xr6.xc2.qb xa.xr6.xc3.qb xa.xr6.xc4.qb xa.xr6.xc5.qb
++ xa.xr6.xc6.qb xa.xr6.xc7.qb xa.xr6.xc8.qb xa.xr6.xc9.qb xa.xr6.xc10.qb xa.xr6.xc11.qb
++ xa.xr6.xc12.qb xa.xr6.xc13.qb xa.xr6.xc14.qb xa.xr6.xc15.qb xa.xr7.xc0.qb xa.xr7.xc1.qb
++ xa.xr7.xc2.qb xa.xr7.xc3.qb xa.xr7.xc4.qb xa.xr7.xc5.qb xa.xr7.xc6.qb xa.xr7.xc7.qb
++ xa.xr7.xc8.qb xa.xr7.xc9.qb xa.xr7.xc10.qb xa.xr7.xc11.qb xa.xr7.xc12.qb xa.xr7.xc13.qb
++ xa.xr7.xc14.qb xa.xr7.xc15.qb xa.xr8.xc0.qb xa.xr8.xc1.qb xa.xr8.xc2.qb xa.xr8.xc3.qb
++ xa.xr8.xc4.qb xa.xr8.xc5.qb xa.xr8.xc6.qb xa.xr8.xc7.qb xa.xr8.xc8.qb xa.xr8.xc9.qb
++ xa.xr8.xc10.qb xa.xr8.xc11.qb xa.xr8.xc12.qb xa.xr8.xc13.qb xa.xr8.xc14.qb xa.xr8.xc15.qb
++ xa.xr9.xc0.qb xa.xr9.xc1.qb xa.xr9.xc2.qb xa.xr9.xc3.qb xa.xr9.xc4.qb xa.xr9.xc5.qb
++ xa.xr9.xc6.qb xa.xr9.xc7.qb xa.xr9.xc8.qb xa.xr9.xc9.qb xa.xr9.xc10.qb xa.xr9.xc11.qb
++ xa.xr9.xc12.qb xa.xr9.xc13.qb xa.xr9.xc14.qb xa.xr9.xc15.qb xa.xr10.xc0.qb xa.xr10.xc1.qb
++ xa.xr10.xc2.qb xa.xr10.xc3.qb xa.xr10.xc4.qb xa.xr10.xc5.qb xa.xr10.xc6.qb xa.xr10.xc7.qb
++ xa.xr10.xc8.qb xa.xr10.xc9.qb xa.xr10.xc10.qb xa.xr10.xc11.qb xa.xr10.xc12.qb xa.xr10.xc13.qb
++ xa.xr10.xc14.qb xa.xr10.xc15.qb xa.xr11.xc0.qb xa.xr11.xc1.qb xa.xr11.xc2.qb xa.xr11.xc3.qb
++ xa.xr11.xc4.qb xa.xr11.xc5.qb xa.xr11.xc6.qb xa.xr11.xc7.qb xa.xr11.xc8.qb xa.xr11.xc9.qb
++ xa.xr11.xc10.qb xa.xr11.xc11.qb xa.xr11.xc12.qb xa.xr11.xc13.qb xa.xr11.xc14.qb
++ xa.xr11.xc15.qb xa.xr12.xc0.qb xa.xr12.xc1.qb xa.xr12.xc2.qb xa.xr12.xc3.qb xa.xr12.xc4.qb
++ xa.xr12.xc5.qb xa.xr12.xc6.qb xa.xr12.xc7.qb xa.xr12.xc8.qb xa.xr12.xc9.qb xa.xr12.xc10.qb
++ xa.xr12.xc11.qb xa.xr12.xc12.qb xa.xr12.xc13.qb xa.xr12.xc14.qb xa.xr12.xc15.qb xa.xr13.xc0.qb
++ xa.xr13.xc1.qb xa.xr13.xc2.qb xa.xr13.xc3.qb xa.xr13.xc4.qb xa.xr13.xc5.qb xa.xr13.xc6.qb
++ xa.xr13.xc7.qb xa.xr13.xc8.qb xa.xr13.xc9.qb xa.xr13.xc10.qb xa.xr13.xc11.qb xa.xr13.xc12.qb
++ xa.xr13.xc13.qb xa.xr13.xc14.qb xa.xr13.xc15.qb xa.xr14.xc0.qb xa.xr14.xc1.qb xa.xr14.xc2.qb
++ xa.xr14.xc3.qb xa.xr14.xc4.qb xa.xr14.xc5.qb xa.xr14.xc6.qb xa.xr14.xc7.qb xa.xr14.xc8.qb
++ xa.xr14.xc9.qb xa.xr14.xc10.qb xa.xr14.xc11.qb xa.xr14.xc12.qb xa.xr14.xc13.qb xa.xr14.xc14.qb
++ xa.xr14.xc15.qb xa.xr15.xc0.qb xa.xr15.xc1.qb xa.xr15.xc2.qb xa.xr15.xc3.qb xa.xr15.xc4.qb
++ xa.xr15.xc5.qb xa.xr15.xc6.qb xa.xr15.xc7.qb xa.xr15.xc8.qb xa.xr15.xc9.qb xa.xr15.xc10.qb
++ xa.xr15.xc11.qb xa.xr15.xc12.qb xa.xr15.xc13.qb xa.xr15.xc14.qb xa.xr15.xc15.qb )
+set cq = ( xa.xr16.xc0.q xa.xr16.xc1.q xa.xr16.xc2.q xa.xr16.xc3.q xa.xr16.xc4.q xa.xr16.xc5.q
++ xa.xr16.xc6.q xa.xr16.xc7.q xa.xr16.xc8.q xa.xr16.xc9.q xa.xr16.xc10.q xa.xr16.xc11.q
++ xa.xr16.xc12.q xa.xr16.xc13.q xa.xr16.xc14.q xa.xr16.xc15.q )
+set cqb = ( xa.xr16.xc0.qb xa.xr16.xc1.qb xa.xr16.xc2.qb xa.xr16.xc3.qb xa.xr16.xc4.qb
++ xa.xr16.xc5.qb xa.xr16.xc6.qb xa.xr16.xc7.qb xa.xr16.xc8.qb xa.xr16.xc9.qb xa.xr16.xc10.qb
++ xa.xr16.xc11.qb xa.xr16.xc12.qb xa.xr16.xc13.qb xa.xr16.xc14.qb xa.xr16.xc15.qb )
+
+* BIAS
+* its operating point becomes the .nodeset of every later analysis
 op
 let x1 = v(xbias.nb)
 let x2 = v(xbias.rt)
@@ -338,11 +371,14 @@ let x3 = v(ibn)
 let x4 = v(ibp)
 let x5 = v(lkb)
 let vd = v(vdd)
-set vddv = "$&vd"
+let vsg = vd - x4
 let ilkb = i(vlkb)*1e9
 let lkbmv = v(lkb)*1000
+set vddv = "$&vd"
+set vsg = "$&vsg"
+set lkbv = "$&x5"
 set lkbias = "$&ilkb"
-echo "drv: LKB $&lkbmv mV, sk_lkbias $&ilkb nA, V_SG(IBP) $&vd - $&x4 V"
+echo "drv: LKB $&lkbmv mV, sk_lkbias $&ilkb nA, V_SG(IBP) $&vsg V"
 if x2 < 0.1
   set ok = 0
   echo "drv: the bias copy did not start (RT below 0.1 V)"
@@ -352,280 +388,415 @@ alterparam prt = $&x2
 alterparam pibn = $&x3
 alterparam pibp = $&x4
 alterparam plkb = $&x5
-reset
 destroy all
 
-* ---- array, all 1 then all 0: static downward sweep ----
-* 2.5 mV steps, 0.5 V down to 0.2 V in one sweep, and no lower: 0.2 V lies below the
-* calibration's code range (0.25-0.70 V), and below it every fold costs gmin stepping
-* (minutes a sample, too long for ten samples at five corners). A cell that holds its
-* state down to 0.2 V prints no array_drv_mv, so the canary_margin row is not met there
-* and says so (note 'Array and canary: retention margin and canary speed'). Each segment starts from the written
-* state (.nodeset). A point that does not converge (a fold at a cold corner) ends its
-* segment; that point is taken as the loss.
+* ARRAY, ALL 1 THEN ALL 0
+* 50 mV steps from 0.5 V to the floor, then 2.5 mV steps in segments of 25 mV below the
+* last point held. A point that did not converge is solved again alone.
 foreach pat 1 0
+  set sg = 1
   if $pat = 0
-    alterparam pq=0
-    reset
+    set sg = -1
+    alterparam pq = 0
   end
-  set found = 0
-  foreach top 0.5
-    if $found = 0
-      let b = $top - 0.0475
-      let npx = 20
-      if $top = 0.5
-        let b = 0.2025
-        let npx = 120
-      end
-      set bot = "$&b"
-      dc vrl $top $bot -0.0025
-      let okv = $ok
-      let vr = v(vrail)
-      let np = length(vr)
-      let m = vr*0 + 2
-      foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-          set nq = "xa.xr{$r}.xc{$c}.q"
-          set nqb = "xa.xr{$r}.xc{$c}.qb"
-          let s = (v($nq) - v($nqb))/vr
-          if $pat = 0
-            let s = -s
-          end
-          let m = (m + s - abs(m - s))/2
-        end
-      end
-      * every cell in its written state at the top of the sweep
-      if $top = 0.5
-        if m[0] < 0.5
-          let okv = 0
-          echo "drv: pattern $pat not written at the top of the sweep"
-        end
-      end
-      let kf = floor(mean(m gt 0.2)*np + 0.5)
-      let drvp = -1
-      let atfloor = 0
-      if kf < np
-        let drvp = vr[kf]
-      else
-        if np < npx
-          let drvp = vr[np-1] - 0.0025
-        else
-          * every cell holds down to the floor: the floor bounds the retention voltage
-          let drvp = vr[np-1]
-          let atfloor = 1
-        end
-      end
-      set ok = "$&okv"
-      if drvp > 0
-        if atfloor = 1
-          echo "drv: pattern $pat holds every cell down to the floor, $&drvp V"
-          set drvfloor = 1
-        else
-          echo "drv: pattern $pat loses its first cell at $&drvp V"
-        end
-        if drvp > $drvmax
-          set drvmax = "$&drvp"
-        end
-        set found = 1
-      end
-      destroy all
-    end
-  end
-  if $found = 0
-    set ok = 0
-    echo "drv: pattern $pat: no cell lost its state down to the end of the sweep"
-  end
-end
-
-* ---- rail current at array_drv + 150 mV (the sleep rail), pattern 0, canaries at 0 ----
-set ileak = -1
-if $drvmax > 0
-  let vs = $drvmax + 0.15
-  set vs = "$&vs"
-  dc vrl 0.5 $vs -0.01
-  let irl = -i(vrl)
-  let il = irl[length(irl)-1]
-  set ileak = "$&il"
-end
-
-* ---- canaries: static trip (DC), to place the transient steps ----
-* from 0.7 V, the top of the code range, to 0.5 V in one sweep, then in 25 mV segments
-* down to the floor, stopping after the first segment in which a canary loses its 1: each
-* fold below the first costs gmin stepping and a transient operating point (over 15
-* minutes a sample at ss_cold when the sweep ran through all 16 folds). Each segment
-* starts again from the written state (.nodeset); a segment that stops early is taken as a
-* loss at the point where it stopped.
-alterparam pq=0
-alterparam pt=0.7
-alterparam pc=0.7
-reset
-set ctdc = -1
-foreach top 0.7 0.5 0.475 0.45 0.425 0.4 0.375 0.35 0.325 0.3 0.275 0.25 0.225
-  if $ctdc < 0
-    let b = $top - 0.0225
-    let npx = 10
-    if $top = 0.7
-      let b = 0.5025
-      let npx = 80
-    end
-    set bot = "$&b"
-    dc vrl $top $bot -0.0025
-    let okv = $ok
+  reset
+  set top = 0.5025
+  set bot = $fl
+  set stp = 0.05
+  set again = 0
+  set drvp = -1
+  repeat 20
+    let tx = $top + 0.005
+    delete all
+    save v(vrail) i(vrl) $aq $aqb
+    stop when v(vrail) > $&tx
+    dc vrl $top $bot -$stp
     let vr = v(vrail)
     let np = length(vr)
-    let m = vr*0 + 2
-    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      set nq = "xa.xr16.xc{$c}.q"
-      set nqb = "xa.xr16.xc{$c}.qb"
-      let s = (v($nq) - v($nqb))/vr
-      let m = (m + s - abs(m - s))/2
+    let npx = floor(($top - $bot)/$stp + 0.5) + 1
+    let vx = $top - $stp*vector(np)
+
+    * cells lost at each point (stored difference under 20 % of the rail), points off
+    * the swept rail
+    let sg = $sg
+    let nl = vr*0
+    let i = 1
+    foreach n $aq
+      set j = "$&i"
+      let nl = nl + (sg*(v($n) - v($aqb[$j])) le 0.2*vr)
+      let i = i + 1
     end
-    if $top = 0.7
-      if m[0] < 0.5
-        let okv = 0
-        echo "drv: canaries not written at the top of the sweep"
-      end
-    end
-    let kf = floor(mean(m gt 0.2)*np + 0.5)
-    let ct = -1
+    let off = abs(vr - vx) gt 0.001
+    let bad = (nl gt 0) + off
+    let kf = vecmin(vector(np) + 2*npx*(bad eq 0))
+    let full = np eq npx
+    let conv = 1
     if kf < np
-      let ct = vr[kf]
+      let conv = 1 - off[kf]
     else
-      if np < npx
-        let ct = vr[np-1] - 0.0025
+      let kf = np
+    end
+    let vf = $top - $stp*kf
+    let vt = vf + $stp
+    set kf = "$&kf"
+    set np = "$&np"
+    set full = "$&full"
+    set conv = "$&conv"
+    set vf = "$&vf"
+    set vt = "$&vt"
+
+    * rail current at 0.35 V, all 0, for cell_leak_na where both patterns reach the floor
+    if $pat = 0
+      if $stp = 0.05
+        if $kf > 3
+          let irl = -i(vrl)
+          let il = irl[3]
+          set ileak0 = "$&il"
+        end
       end
     end
-    set ok = "$&okv"
-    if ct > 0
-      set ctdc = "$&ct"
-      echo "drv: canary static trip $&ct V"
+    destroy all
+
+    * floor, next segment, a point solved again, or the first loss
+    if $kf = $np
+      if $full = 0
+        set ok = 0
+        echo "drv: pattern $pat: the sweep from $top V stopped early"
+        break
+      end
+      if $bot < $flx
+        set drvp = $bot
+        set drvfloor = 1
+        echo "drv: pattern $pat holds every cell down to the floor, $bot V"
+        break
+      end
+      set again = 0
+      set top = $bot
+      let b = $bot - 0.025
+      if b < $fl
+        let b = $fl
+      end
+      set bot = "$&b"
+    else
+      if $stp = 0.05
+        echo "drv: pattern $pat loses a cell between $vt and $vf V in 50 mV steps"
+        set top = $vt
+        let b = $vt - 0.025
+        set bot = "$&b"
+        set stp = 0.0025
+      else
+        if $conv = 1
+          if $kf = 0
+            if $again = 0
+              set ok = 0
+              echo "drv: pattern $pat not held at $top V, the top of a sweep"
+              break
+            end
+          end
+          set drvp = $vf
+          echo "drv: pattern $pat loses its first cell at $vf V"
+          break
+        end
+        if $again = 1
+          set ok = 0
+          echo "drv: pattern $pat: no convergence at $vf V, solved alone or in the sweep"
+          break
+        end
+        echo "drv: pattern $pat: no convergence at $vf V in the sweep, solved alone"
+        set again = 1
+        set top = $vf
+        set bot = $vf
+      end
+    end
+  end
+  if $drvp < 0
+    set ok = 0
+  end
+  if $drvp > $drvmax
+    set drvmax = $drvp
+  end
+end
+
+* RAIL CURRENT AT ARRAY_DRV + 150 MV, ALL 0
+set ileak = -1
+if $drvmax > 0
+  if $drvmax < $flx
+    set ileak = $ileak0
+  end
+end
+if $drvmax > 0
+  if $ileak < 0
+    let vs = $drvmax + 0.15
+    let st = vs - 0.5
+    set vs = "$&vs"
+    set st = "$&st"
+    delete all
+    save v(vrail) i(vrl)
+    dc vrl 0.5 $vs $st
+    let vr = v(vrail)
+    let irl = -i(vrl)
+    let np = length(vr)
+    if abs(vr[np-1] - $vs) < 0.001
+      let il = irl[np-1]
+      set ileak = "$&il"
     end
     destroy all
   end
 end
-if $ctdc < 0
-  set ok = 0
-  echo "drv: no canary lost its 1 in the static sweep"
-end
 
-* ---- canaries: step, dwell and restore, in 5 mV steps ----
-* first step: the 5 mV grid point at or above the static trip, plus two steps; then down
-* to 40 mV below the static trip at most (the descent couples the canaries' 0 nodes a few
-* tens of mV below VSS, so the trip in the dwell lies below the static one)
+* CANARY TRIP
+* All rows at 1 at VDD, 100 ns descent, 2 us dwell, 300 ns restore, read 170 ns later.
+* A run ends once a canary's QB passes 60 % of the step. A run that stops on 'Timestep
+* too small' is never read: it is run again with another step limit and a shifted
+* pulse, then with trap.
 set ctrip = -1
-if $ctdc > 0
-  * the transient starts from everything written to 1 at VDD
-  alterparam pt=$vddv
-  alterparam pq=$vddv
-  alterparam pc=$vddv
+set tmaxs = ( 20n 17n 11n 20n 13n 7n )
+set tdels = ( 0 2e-9 5e-9 1e-9 3e-9 4e-9 )
+if $ok = 1
+  alterparam pt = $vddv
+  alterparam pq = $vddv
+  alterparam pc = $vddv
   reset
-  let vk = ceil($ctdc/0.005 - 0.001)*0.005 + 0.010
-  set vk = "$&vk"
-  set first = 1
-  repeat 11
-    alter @vrl[pulse] = [ $vddv $vk 30n 100n 300n 2u 10u ]
-    tran 10n 2.6u
-    let tend = time[length(time)-1]
-    if tend < 2.59e-6
-      * the restore at the cold corners can stop on 'timestep too small': run the step
-      * again through a 1 kohm source and a 5 ns step limit
-      destroy all
-      alter rrl 1k
-      tran 10n 2.6u 0 5n
-      alter rrl 100
-    end
-    let okv = $ok
-    let tend = time[length(time)-1]
-    if tend < 2.59e-6
-      let okv = 0
-    end
-    let nflip = 0
-    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      set nq = "xa.xr16.xc{$c}.q"
-      set nqb = "xa.xr16.xc{$c}.qb"
-      let dq = v($nq) - v($nqb)
-      if dq[length(dq)-1] < 0.2*$vddv
-        let nflip = nflip + 1
+  option method=gear
+  * First step at the trip expected from V_SG(IBP) and LKB. Moves of 10, 10, 10, 20,
+  * 40 mV until one step holds and a lower one flips, then that bracket halved to 5 mV.
+  let k = 5*floor((53 + 929*$vsg - 85*$lkbv)/5 + 0.5)
+  set vk = "$&k"
+  set hold = 0
+  set flip = 0
+  set move = 10
+  set nmove = 0
+  repeat 16
+    let vstep = $vk/1000
+    let xq = 0.6*vstep
+    set vstep = "$&vstep"
+    set xq = "$&xq"
+    set done = 0
+    set try = 0
+    repeat 6
+      if $done = 0
+        let t = $try + 1
+        set try = "$&t"
+        if $try = 4
+          option method=trap
+        end
+        set tmax = $tmaxs[$try]
+        set td = $tdels[$try]
+        let ts = 2.57e-6 + $td
+        set ts = "$&ts"
+        alter @vrl[pulse] = [ $vddv $vstep $td 100n 300n 2u 10u ]
+        delete all
+        save v(vrail) $cq $cqb
+        foreach n $cqb
+          stop when v($n) > $xq
+        end
+        tran 20n $ts 0 $tmax
+        option method=gear
+
+        * a canary caught in the last 100 ns of the dwell or later: run on to the read
+        let np = length(time)
+        let tend = time[np-1]
+        let qbx = 0
+        foreach n $cqb
+          let qb = v($n)
+          if qb[np-1] > qbx
+            let qbx = qb[np-1]
+          end
+        end
+        let late = (tend lt ($ts - 1e-9))*(qbx gt $xq)*(tend gt (2.0e-6 + $td))
+        set late = "$&late"
+        if $late = 1
+          let tns = tend*1e9
+          echo "drv: step $vk mV: a canary passed 60 % at $&tns ns, run on to the read"
+          delete all
+          resume
+        end
+
+        * flipped at the end, written at the start
+        let np = length(time)
+        let tend = time[np-1]
+        let vr = v(vrail)
+        let nflip = 0
+        let nw = 0
+        let qbx = 0
+        let i = 1
+        foreach n $cq
+          set j = "$&i"
+          let dq = v($n) - v($cqb[$j])
+          let qb = v($cqb[$j])
+          if dq[np-1] < 0.2*vr[np-1]
+            let nflip = nflip + 1
+          end
+          if dq[0] < 0.8*$vddv
+            let nw = nw + 1
+          end
+          if qb[np-1] > qbx
+            let qbx = qb[np-1]
+          end
+          let i = i + 1
+        end
+        let early = tend lt ($ts - 1e-9)
+        let caught = early*(qbx gt $xq)*(1 - $late)
+        let good = caught + (1 - early)
+        let tns = tend*1e9
+        echo "drv: step $vk mV, run $try: $&nflip canaries flipped, run to $&tns ns, $&np points"
+        set nflip = "$&nflip"
+        set nw = "$&nw"
+        set caught = "$&caught"
+        set done = "$&good"
+        destroy all
       end
     end
-    echo "drv: step $vk V: $&nflip canaries flipped"
-    set ok = "$&okv"
-    if $ok = 0
+    if $done = 0
+      set ok = 0
+      echo "drv: the step at $vk mV stopped in every run"
       break
     end
-    if nflip > 0
-      if $first = 1
-        * flipped at the first step: the steps did not start above the trip
-        set ok = 0
-        echo "drv: canaries flipped at the first step"
+    if $nw > 0
+      set ok = 0
+      echo "drv: $nw canaries not written in the step at $vk mV"
+      break
+    end
+
+    * next step
+    if $caught = 1
+      set nflip = 1
+    end
+    if $nflip > 0
+      if $vk > $flip
+        set flip = $vk
+      end
+    else
+      if $hold = 0
+        set hold = $vk
+      end
+      if $vk < $hold
+        set hold = $vk
+      end
+    end
+    if $hold = 0
+      let k = $vk + $move
+    else
+      if $flip = 0
+        let k = $vk - $move
       else
-        set ctrip = $vk
+        if $hold - $flip <= 5
+          set ctrip = $flip
+          break
+        end
+        let k = 5*floor(($hold + $flip)/10)
       end
+    end
+    let nm = $nmove + 1
+    set nmove = "$&nm"
+    if $nmove > 2
+      let mv = 2*$move
+      set move = "$&mv"
+    end
+    if k > 700
+      set ok = 0
+      echo "drv: canaries flip at every step up to 0.7 V"
       break
     end
-    set first = 0
-    let vk = $vk - 0.005
-    set vk = "$&vk"
-    destroy all
+    if k < 200
+      set ok = 0
+      echo "drv: no canary flips down to 0.2 V"
+      break
+    end
+    set vk = "$&k"
   end
 end
 if $ctrip < 0
   set ok = 0
-  echo "drv: no canary flipped within the steps"
+  echo "drv: no canary trip"
 end
 
-* ---- canaries: time to flip one code (30 mV) below the trip ----
+* CANARY FLIP TIME, ONE CODE BELOW THE TRIP
+* from the rail's arrival to the first crossing of Q and QB, interpolated; the run ends
+* once a QB passes 80 % of the step
 set tflip = -1
-set nfl = -1
 if $ctrip > 0
-  destroy all
-  let vk = $ctrip - 0.030
-  set vk = "$&vk"
-  alter @vrl[pulse] = [ $vddv $vk 30n 100n 300n 2u 10u ]
-  tran 5n 1.2u 0 5n
-  let tend = time[length(time)-1]
-  if tend > 1.19e-6
-    let tfirst = 1
-    let nf = 0
-    foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      set nq = "xa.xr16.xc{$c}.q"
-      set nqb = "xa.xr16.xc{$c}.qb"
-      let neg = (v($nq) lt v($nqb)) * (time gt 1.3e-7)
-      let tc = time*neg + (1 - neg)
-      let tcm = vecmin(tc)
-      if tcm < tfirst
-        let tfirst = tcm
+  let vstep = ($ctrip - 30)/1000
+  let xq = 0.8*vstep
+  set vstep = "$&vstep"
+  set xq = "$&xq"
+  set done = 0
+  set try = 0
+  repeat 6
+    if $done = 0
+      let t = $try + 1
+      set try = "$&t"
+      if $try = 4
+        option method=trap
       end
-      if tcm < 4.63e-7
-        let nf = nf + 1
+      set tmax = $tmaxs[$try]
+      set td = $tdels[$try]
+      let ts = 2.1e-6 + $td
+      set ts = "$&ts"
+      alter @vrl[pulse] = [ $vddv $vstep $td 100n 300n 2u 10u ]
+      delete all
+      save v(vrail) $cq $cqb
+      foreach n $cqb
+        stop when v($n) > $xq
       end
+      tran 20n $ts 0 $tmax
+      option method=gear
+
+      * first crossing over the canaries
+      let np = length(time)
+      let tend = time[np-1]
+      let tfirst = 1
+      let qbx = 0
+      let i = 1
+      foreach n $cq
+        set j = "$&i"
+        let d = v($n) - v($cqb[$j])
+        let qb = v($cqb[$j])
+        let neg = (d lt 0)*(time gt (1e-7 + $td))
+        let i1 = vecmin(vector(np) + 2*np*(neg eq 0))
+        if i1 < np
+          let tc = time[i1-1] + (time[i1] - time[i1-1])*d[i1-1]/(d[i1-1] - d[i1])
+          if tc < tfirst
+            let tfirst = tc
+          end
+        end
+        if qb[np-1] > qbx
+          let qbx = qb[np-1]
+        end
+        let i = i + 1
+      end
+      let good = (tend gt ($ts - 1e-9)) + (qbx gt $xq)
+      set done = "$&good"
+      if $done = 0
+        let tns = tend*1e9
+        echo "drv: flip-time run $try stopped at $&tns ns"
+      else
+        if tfirst < 1
+          let tfl = (tfirst - 1e-7 - $td)*1e9
+          set tflip = "$&tfl"
+          echo "drv: step $vstep V: first canary flips $&tfl ns after the rail arrives"
+        else
+          echo "drv: step $vstep V: no canary flipped within the 2 us dwell"
+        end
+      end
+      destroy all
     end
-    set nfl = "$&nf"
-    if tfirst < 1
-      let tfl = (tfirst - 1.3e-7)*1e9
-      set tflip = "$&tfl"
-      echo "drv: step $vk V: first canary flips $&tfl ns after the rail arrives"
-    else
-      echo "drv: step $vk V: no canary flipped within 1.07 us"
-    end
-  else
-    echo "drv: the flip-time run stopped early"
+  end
+  if $done = 0
+    echo "drv: the flip-time run stopped in every run"
   end
 end
 
+* FIGURES
 if $ok = 1
   let a_mv = $drvmax*1000
-  let c_mv = $ctrip*1000
-  let mg = c_mv - a_mv
+  let mg = $ctrip - a_mv
   echo "array_drv_mv = $&a_mv"
-  echo "canary_trip_mv = $&c_mv"
+  echo "canary_trip_mv = $ctrip"
   echo "margin_mv = $&mg"
   echo "array_drv_at_floor = $drvfloor"
   if $tflip > 0
     echo "canary_flip_ns = $tflip"
-  end
-  if $nfl >= 0
-    echo "canary_flips_333ns = $nfl"
   end
   echo "lkbias_na = $lkbias"
   if $ileak > 0
@@ -633,7 +804,7 @@ if $ok = 1
     echo "cell_leak_na = $&lk"
   end
 else
-  echo "drv: a measurement failed; no figures"
+  echo "drv: a measurement failed, no figures"
 end
 .endc
 .end

@@ -5,18 +5,17 @@ VVREF vref_s 0 0.25
 RVREF vref_s vref 10k
 
 * CLOCK
-* rising edges at 20 ns + 40 ns k, k = 0..17
-VCLK clk_s 0 pulse(0 {vdd} 20n 0.15n 0.15n 19.85n 40n 18)
+* rising edges at 20 ns + 40 ns k, k = 0..15
+VCLK clk_s 0 pulse(0 {vdd} 20n 0.15n 0.15n 19.85n 40n 16)
 RCLK clk_s clk 500
 
 * ADDRESS
 * A3 and A1 share one source (A31), A2 and A0 another (A20)
-VA31 a31_s 0 pwl(0 0 21n 0 21.15n {vdd} 61n {vdd} 61.15n 0 101n 0 101.15n {vdd} 141n {vdd} 141.15n 0
-+ 341n 0 341.15n {vdd} 381n {vdd} 381.15n 0 421n 0 421.15n {vdd} 461n {vdd} 461.15n 0
-+ 501n 0 501.15n {vdd} 541n {vdd} 541.15n 0 621n 0 621.15n {vdd})
-VA20 a20_s 0 pwl(0 0 21n 0 21.15n {vdd} 101n {vdd} 101.15n 0 341n 0 341.15n {vdd} 381n {vdd} 381.15n 0
-+ 421n 0 421.15n {vdd} 501n {vdd} 501.15n 0 541n 0 541.15n {vdd} 581n {vdd} 581.15n 0
-+ 661n 0 661.15n {vdd})
+VA31 a31_s 0 pwl(0 0 21n 0 21.15n {vdd} 61n {vdd} 61.15n 0 101n 0 101.15n {vdd} 141n {vdd}
++ 141.15n 0 341n 0 341.15n {vdd} 381n {vdd} 381.15n 0 421n 0 421.15n {vdd} 461n {vdd} 461.15n 0
++ 541n 0 541.15n {vdd})
+VA20 a20_s 0 pwl(0 0 21n 0 21.15n {vdd} 101n {vdd} 101.15n 0 341n 0 341.15n {vdd} 421n {vdd}
++ 421.15n 0 461n 0 461.15n {vdd} 501n {vdd} 501.15n 0 581n 0 581.15n {vdd})
 RA3 a31_s a3 500
 RA1 a31_s a1 500
 RA2 a20_s a2 500
@@ -25,7 +24,7 @@ VCS cs_s 0 pwl(0 0 141n 0 141.15n {vdd} 301n {vdd} 301.15n 0)
 RCS cs_s csel 500
 VWE we_s 0 pwl(0 {vdd} 181n {vdd} 181.15n 0 221n 0 221.15n {vdd} 261n {vdd} 261.15n 0)
 RWE we_s we 500
-VRE re_s 0 pwl(0 0 181n 0 181.15n {vdd} 221n {vdd} 221.15n 0 261n 0 261.15n {vdd} 701n {vdd} 701.15n 0)
+VRE re_s 0 pwl(0 0 181n 0 181.15n {vdd} 221n {vdd} 221.15n 0 261n 0 261.15n {vdd} 621n {vdd} 621.15n 0)
 RRE re_s re 500
 
 * DATA
@@ -91,102 +90,103 @@ CQ0 q0 0 11.5f
 
 * INITIAL STATE
 * Every cell starts at 0 and every column-read latch at Q = 1 (M = 0). A symmetric cell or
-* latch otherwise starts, and may stay, at its metastable point.
-.ic v(xdut.xarr.xr16.xc15.q)=0 v(xdut.xarr.xr16.xc14.q)=0 v(xdut.xarr.xr16.xc13.q)=0 
-+ v(xdut.xarr.xr16.xc12.q)=0 v(xdut.xarr.xr16.xc11.q)=0 v(xdut.xarr.xr16.xc10.q)=0 
-+ v(xdut.xarr.xr16.xc9.q)=0 v(xdut.xarr.xr16.xc8.q)=0 v(xdut.xarr.xr16.xc7.q)=0 
-+ v(xdut.xarr.xr16.xc6.q)=0 v(xdut.xarr.xr16.xc5.q)=0 v(xdut.xarr.xr16.xc4.q)=0 
-+ v(xdut.xarr.xr16.xc3.q)=0 v(xdut.xarr.xr16.xc2.q)=0 v(xdut.xarr.xr16.xc1.q)=0 
-+ v(xdut.xarr.xr16.xc0.q)=0
-.ic v(xdut.xarr.xr15.xc15.q)=0 v(xdut.xarr.xr15.xc14.q)=0 v(xdut.xarr.xr15.xc13.q)=0 
-+ v(xdut.xarr.xr15.xc12.q)=0 v(xdut.xarr.xr15.xc11.q)=0 v(xdut.xarr.xr15.xc10.q)=0 
-+ v(xdut.xarr.xr15.xc9.q)=0 v(xdut.xarr.xr15.xc8.q)=0 v(xdut.xarr.xr15.xc7.q)=0 
-+ v(xdut.xarr.xr15.xc6.q)=0 v(xdut.xarr.xr15.xc5.q)=0 v(xdut.xarr.xr15.xc4.q)=0 
-+ v(xdut.xarr.xr15.xc3.q)=0 v(xdut.xarr.xr15.xc2.q)=0 v(xdut.xarr.xr15.xc1.q)=0 
-+ v(xdut.xarr.xr15.xc0.q)=0
-.ic v(xdut.xarr.xr14.xc15.q)=0 v(xdut.xarr.xr14.xc14.q)=0 v(xdut.xarr.xr14.xc13.q)=0 
-+ v(xdut.xarr.xr14.xc12.q)=0 v(xdut.xarr.xr14.xc11.q)=0 v(xdut.xarr.xr14.xc10.q)=0 
-+ v(xdut.xarr.xr14.xc9.q)=0 v(xdut.xarr.xr14.xc8.q)=0 v(xdut.xarr.xr14.xc7.q)=0 
-+ v(xdut.xarr.xr14.xc6.q)=0 v(xdut.xarr.xr14.xc5.q)=0 v(xdut.xarr.xr14.xc4.q)=0 
-+ v(xdut.xarr.xr14.xc3.q)=0 v(xdut.xarr.xr14.xc2.q)=0 v(xdut.xarr.xr14.xc1.q)=0 
-+ v(xdut.xarr.xr14.xc0.q)=0
-.ic v(xdut.xarr.xr13.xc15.q)=0 v(xdut.xarr.xr13.xc14.q)=0 v(xdut.xarr.xr13.xc13.q)=0 
-+ v(xdut.xarr.xr13.xc12.q)=0 v(xdut.xarr.xr13.xc11.q)=0 v(xdut.xarr.xr13.xc10.q)=0 
-+ v(xdut.xarr.xr13.xc9.q)=0 v(xdut.xarr.xr13.xc8.q)=0 v(xdut.xarr.xr13.xc7.q)=0 
-+ v(xdut.xarr.xr13.xc6.q)=0 v(xdut.xarr.xr13.xc5.q)=0 v(xdut.xarr.xr13.xc4.q)=0 
-+ v(xdut.xarr.xr13.xc3.q)=0 v(xdut.xarr.xr13.xc2.q)=0 v(xdut.xarr.xr13.xc1.q)=0 
-+ v(xdut.xarr.xr13.xc0.q)=0
-.ic v(xdut.xarr.xr12.xc15.q)=0 v(xdut.xarr.xr12.xc14.q)=0 v(xdut.xarr.xr12.xc13.q)=0 
-+ v(xdut.xarr.xr12.xc12.q)=0 v(xdut.xarr.xr12.xc11.q)=0 v(xdut.xarr.xr12.xc10.q)=0 
-+ v(xdut.xarr.xr12.xc9.q)=0 v(xdut.xarr.xr12.xc8.q)=0 v(xdut.xarr.xr12.xc7.q)=0 
-+ v(xdut.xarr.xr12.xc6.q)=0 v(xdut.xarr.xr12.xc5.q)=0 v(xdut.xarr.xr12.xc4.q)=0 
-+ v(xdut.xarr.xr12.xc3.q)=0 v(xdut.xarr.xr12.xc2.q)=0 v(xdut.xarr.xr12.xc1.q)=0 
-+ v(xdut.xarr.xr12.xc0.q)=0
-.ic v(xdut.xarr.xr11.xc15.q)=0 v(xdut.xarr.xr11.xc14.q)=0 v(xdut.xarr.xr11.xc13.q)=0 
-+ v(xdut.xarr.xr11.xc12.q)=0 v(xdut.xarr.xr11.xc11.q)=0 v(xdut.xarr.xr11.xc10.q)=0 
-+ v(xdut.xarr.xr11.xc9.q)=0 v(xdut.xarr.xr11.xc8.q)=0 v(xdut.xarr.xr11.xc7.q)=0 
-+ v(xdut.xarr.xr11.xc6.q)=0 v(xdut.xarr.xr11.xc5.q)=0 v(xdut.xarr.xr11.xc4.q)=0 
-+ v(xdut.xarr.xr11.xc3.q)=0 v(xdut.xarr.xr11.xc2.q)=0 v(xdut.xarr.xr11.xc1.q)=0 
-+ v(xdut.xarr.xr11.xc0.q)=0
-.ic v(xdut.xarr.xr10.xc15.q)=0 v(xdut.xarr.xr10.xc14.q)=0 v(xdut.xarr.xr10.xc13.q)=0 
-+ v(xdut.xarr.xr10.xc12.q)=0 v(xdut.xarr.xr10.xc11.q)=0 v(xdut.xarr.xr10.xc10.q)=0 
-+ v(xdut.xarr.xr10.xc9.q)=0 v(xdut.xarr.xr10.xc8.q)=0 v(xdut.xarr.xr10.xc7.q)=0 
-+ v(xdut.xarr.xr10.xc6.q)=0 v(xdut.xarr.xr10.xc5.q)=0 v(xdut.xarr.xr10.xc4.q)=0 
-+ v(xdut.xarr.xr10.xc3.q)=0 v(xdut.xarr.xr10.xc2.q)=0 v(xdut.xarr.xr10.xc1.q)=0 
-+ v(xdut.xarr.xr10.xc0.q)=0
-.ic v(xdut.xarr.xr9.xc15.q)=0 v(xdut.xarr.xr9.xc14.q)=0 v(xdut.xarr.xr9.xc13.q)=0 
-+ v(xdut.xarr.xr9.xc12.q)=0 v(xdut.xarr.xr9.xc11.q)=0 v(xdut.xarr.xr9.xc10.q)=0 
-+ v(xdut.xarr.xr9.xc9.q)=0 v(xdut.xarr.xr9.xc8.q)=0 v(xdut.xarr.xr9.xc7.q)=0 v(xdut.xarr.xr9.xc6.q)=0 
-+ v(xdut.xarr.xr9.xc5.q)=0 v(xdut.xarr.xr9.xc4.q)=0 v(xdut.xarr.xr9.xc3.q)=0 v(xdut.xarr.xr9.xc2.q)=0 
-+ v(xdut.xarr.xr9.xc1.q)=0 v(xdut.xarr.xr9.xc0.q)=0
-.ic v(xdut.xarr.xr8.xc15.q)=0 v(xdut.xarr.xr8.xc14.q)=0 v(xdut.xarr.xr8.xc13.q)=0 
-+ v(xdut.xarr.xr8.xc12.q)=0 v(xdut.xarr.xr8.xc11.q)=0 v(xdut.xarr.xr8.xc10.q)=0 
-+ v(xdut.xarr.xr8.xc9.q)=0 v(xdut.xarr.xr8.xc8.q)=0 v(xdut.xarr.xr8.xc7.q)=0 v(xdut.xarr.xr8.xc6.q)=0 
-+ v(xdut.xarr.xr8.xc5.q)=0 v(xdut.xarr.xr8.xc4.q)=0 v(xdut.xarr.xr8.xc3.q)=0 v(xdut.xarr.xr8.xc2.q)=0 
-+ v(xdut.xarr.xr8.xc1.q)=0 v(xdut.xarr.xr8.xc0.q)=0
-.ic v(xdut.xarr.xr7.xc15.q)=0 v(xdut.xarr.xr7.xc14.q)=0 v(xdut.xarr.xr7.xc13.q)=0 
-+ v(xdut.xarr.xr7.xc12.q)=0 v(xdut.xarr.xr7.xc11.q)=0 v(xdut.xarr.xr7.xc10.q)=0 
-+ v(xdut.xarr.xr7.xc9.q)=0 v(xdut.xarr.xr7.xc8.q)=0 v(xdut.xarr.xr7.xc7.q)=0 v(xdut.xarr.xr7.xc6.q)=0 
-+ v(xdut.xarr.xr7.xc5.q)=0 v(xdut.xarr.xr7.xc4.q)=0 v(xdut.xarr.xr7.xc3.q)=0 v(xdut.xarr.xr7.xc2.q)=0 
-+ v(xdut.xarr.xr7.xc1.q)=0 v(xdut.xarr.xr7.xc0.q)=0
-.ic v(xdut.xarr.xr6.xc15.q)=0 v(xdut.xarr.xr6.xc14.q)=0 v(xdut.xarr.xr6.xc13.q)=0 
-+ v(xdut.xarr.xr6.xc12.q)=0 v(xdut.xarr.xr6.xc11.q)=0 v(xdut.xarr.xr6.xc10.q)=0 
-+ v(xdut.xarr.xr6.xc9.q)=0 v(xdut.xarr.xr6.xc8.q)=0 v(xdut.xarr.xr6.xc7.q)=0 v(xdut.xarr.xr6.xc6.q)=0 
-+ v(xdut.xarr.xr6.xc5.q)=0 v(xdut.xarr.xr6.xc4.q)=0 v(xdut.xarr.xr6.xc3.q)=0 v(xdut.xarr.xr6.xc2.q)=0 
-+ v(xdut.xarr.xr6.xc1.q)=0 v(xdut.xarr.xr6.xc0.q)=0
-.ic v(xdut.xarr.xr5.xc15.q)=0 v(xdut.xarr.xr5.xc14.q)=0 v(xdut.xarr.xr5.xc13.q)=0 
-+ v(xdut.xarr.xr5.xc12.q)=0 v(xdut.xarr.xr5.xc11.q)=0 v(xdut.xarr.xr5.xc10.q)=0 
-+ v(xdut.xarr.xr5.xc9.q)=0 v(xdut.xarr.xr5.xc8.q)=0 v(xdut.xarr.xr5.xc7.q)=0 v(xdut.xarr.xr5.xc6.q)=0 
-+ v(xdut.xarr.xr5.xc5.q)=0 v(xdut.xarr.xr5.xc4.q)=0 v(xdut.xarr.xr5.xc3.q)=0 v(xdut.xarr.xr5.xc2.q)=0 
-+ v(xdut.xarr.xr5.xc1.q)=0 v(xdut.xarr.xr5.xc0.q)=0
-.ic v(xdut.xarr.xr4.xc15.q)=0 v(xdut.xarr.xr4.xc14.q)=0 v(xdut.xarr.xr4.xc13.q)=0 
-+ v(xdut.xarr.xr4.xc12.q)=0 v(xdut.xarr.xr4.xc11.q)=0 v(xdut.xarr.xr4.xc10.q)=0 
-+ v(xdut.xarr.xr4.xc9.q)=0 v(xdut.xarr.xr4.xc8.q)=0 v(xdut.xarr.xr4.xc7.q)=0 v(xdut.xarr.xr4.xc6.q)=0 
-+ v(xdut.xarr.xr4.xc5.q)=0 v(xdut.xarr.xr4.xc4.q)=0 v(xdut.xarr.xr4.xc3.q)=0 v(xdut.xarr.xr4.xc2.q)=0 
-+ v(xdut.xarr.xr4.xc1.q)=0 v(xdut.xarr.xr4.xc0.q)=0
-.ic v(xdut.xarr.xr3.xc15.q)=0 v(xdut.xarr.xr3.xc14.q)=0 v(xdut.xarr.xr3.xc13.q)=0 
-+ v(xdut.xarr.xr3.xc12.q)=0 v(xdut.xarr.xr3.xc11.q)=0 v(xdut.xarr.xr3.xc10.q)=0 
-+ v(xdut.xarr.xr3.xc9.q)=0 v(xdut.xarr.xr3.xc8.q)=0 v(xdut.xarr.xr3.xc7.q)=0 v(xdut.xarr.xr3.xc6.q)=0 
-+ v(xdut.xarr.xr3.xc5.q)=0 v(xdut.xarr.xr3.xc4.q)=0 v(xdut.xarr.xr3.xc3.q)=0 v(xdut.xarr.xr3.xc2.q)=0 
-+ v(xdut.xarr.xr3.xc1.q)=0 v(xdut.xarr.xr3.xc0.q)=0
-.ic v(xdut.xarr.xr2.xc15.q)=0 v(xdut.xarr.xr2.xc14.q)=0 v(xdut.xarr.xr2.xc13.q)=0 
-+ v(xdut.xarr.xr2.xc12.q)=0 v(xdut.xarr.xr2.xc11.q)=0 v(xdut.xarr.xr2.xc10.q)=0 
-+ v(xdut.xarr.xr2.xc9.q)=0 v(xdut.xarr.xr2.xc8.q)=0 v(xdut.xarr.xr2.xc7.q)=0 v(xdut.xarr.xr2.xc6.q)=0 
-+ v(xdut.xarr.xr2.xc5.q)=0 v(xdut.xarr.xr2.xc4.q)=0 v(xdut.xarr.xr2.xc3.q)=0 v(xdut.xarr.xr2.xc2.q)=0 
-+ v(xdut.xarr.xr2.xc1.q)=0 v(xdut.xarr.xr2.xc0.q)=0
-.ic v(xdut.xarr.xr1.xc15.q)=0 v(xdut.xarr.xr1.xc14.q)=0 v(xdut.xarr.xr1.xc13.q)=0 
-+ v(xdut.xarr.xr1.xc12.q)=0 v(xdut.xarr.xr1.xc11.q)=0 v(xdut.xarr.xr1.xc10.q)=0 
-+ v(xdut.xarr.xr1.xc9.q)=0 v(xdut.xarr.xr1.xc8.q)=0 v(xdut.xarr.xr1.xc7.q)=0 v(xdut.xarr.xr1.xc6.q)=0 
-+ v(xdut.xarr.xr1.xc5.q)=0 v(xdut.xarr.xr1.xc4.q)=0 v(xdut.xarr.xr1.xc3.q)=0 v(xdut.xarr.xr1.xc2.q)=0 
-+ v(xdut.xarr.xr1.xc1.q)=0 v(xdut.xarr.xr1.xc0.q)=0
-.ic v(xdut.xarr.xr0.xc15.q)=0 v(xdut.xarr.xr0.xc14.q)=0 v(xdut.xarr.xr0.xc13.q)=0 
-+ v(xdut.xarr.xr0.xc12.q)=0 v(xdut.xarr.xr0.xc11.q)=0 v(xdut.xarr.xr0.xc10.q)=0 
-+ v(xdut.xarr.xr0.xc9.q)=0 v(xdut.xarr.xr0.xc8.q)=0 v(xdut.xarr.xr0.xc7.q)=0 v(xdut.xarr.xr0.xc6.q)=0 
-+ v(xdut.xarr.xr0.xc5.q)=0 v(xdut.xarr.xr0.xc4.q)=0 v(xdut.xarr.xr0.xc3.q)=0 v(xdut.xarr.xr0.xc2.q)=0 
-+ v(xdut.xarr.xr0.xc1.q)=0 v(xdut.xarr.xr0.xc0.q)=0
-.ic v(xdut.xrd15.m)=0 v(xdut.xrd14.m)=0 v(xdut.xrd13.m)=0 v(xdut.xrd12.m)=0 v(xdut.xrd11.m)=0 
-+ v(xdut.xrd10.m)=0 v(xdut.xrd9.m)=0 v(xdut.xrd8.m)=0 v(xdut.xrd7.m)=0 v(xdut.xrd6.m)=0 
-+ v(xdut.xrd5.m)=0 v(xdut.xrd4.m)=0 v(xdut.xrd3.m)=0 v(xdut.xrd2.m)=0 v(xdut.xrd1.m)=0 
+* latch otherwise starts, and may stay, at its metastable point. The cell nets are those of
+* the extracted sk_array: signoff does not map a cell net named through sk_macro.
+.ic v(xdut.xarr.xr16_xc15_q)=0 v(xdut.xarr.xr16_xc14_q)=0 v(xdut.xarr.xr16_xc13_q)=0
++ v(xdut.xarr.xr16_xc12_q)=0 v(xdut.xarr.xr16_xc11_q)=0 v(xdut.xarr.xr16_xc10_q)=0
++ v(xdut.xarr.xr16_xc9_q)=0 v(xdut.xarr.xr16_xc8_q)=0 v(xdut.xarr.xr16_xc7_q)=0
++ v(xdut.xarr.xr16_xc6_q)=0 v(xdut.xarr.xr16_xc5_q)=0 v(xdut.xarr.xr16_xc4_q)=0
++ v(xdut.xarr.xr16_xc3_q)=0 v(xdut.xarr.xr16_xc2_q)=0 v(xdut.xarr.xr16_xc1_q)=0
++ v(xdut.xarr.xr16_xc0_q)=0
+.ic v(xdut.xarr.xr15_xc15_q)=0 v(xdut.xarr.xr15_xc14_q)=0 v(xdut.xarr.xr15_xc13_q)=0
++ v(xdut.xarr.xr15_xc12_q)=0 v(xdut.xarr.xr15_xc11_q)=0 v(xdut.xarr.xr15_xc10_q)=0
++ v(xdut.xarr.xr15_xc9_q)=0 v(xdut.xarr.xr15_xc8_q)=0 v(xdut.xarr.xr15_xc7_q)=0
++ v(xdut.xarr.xr15_xc6_q)=0 v(xdut.xarr.xr15_xc5_q)=0 v(xdut.xarr.xr15_xc4_q)=0
++ v(xdut.xarr.xr15_xc3_q)=0 v(xdut.xarr.xr15_xc2_q)=0 v(xdut.xarr.xr15_xc1_q)=0
++ v(xdut.xarr.xr15_xc0_q)=0
+.ic v(xdut.xarr.xr14_xc15_q)=0 v(xdut.xarr.xr14_xc14_q)=0 v(xdut.xarr.xr14_xc13_q)=0
++ v(xdut.xarr.xr14_xc12_q)=0 v(xdut.xarr.xr14_xc11_q)=0 v(xdut.xarr.xr14_xc10_q)=0
++ v(xdut.xarr.xr14_xc9_q)=0 v(xdut.xarr.xr14_xc8_q)=0 v(xdut.xarr.xr14_xc7_q)=0
++ v(xdut.xarr.xr14_xc6_q)=0 v(xdut.xarr.xr14_xc5_q)=0 v(xdut.xarr.xr14_xc4_q)=0
++ v(xdut.xarr.xr14_xc3_q)=0 v(xdut.xarr.xr14_xc2_q)=0 v(xdut.xarr.xr14_xc1_q)=0
++ v(xdut.xarr.xr14_xc0_q)=0
+.ic v(xdut.xarr.xr13_xc15_q)=0 v(xdut.xarr.xr13_xc14_q)=0 v(xdut.xarr.xr13_xc13_q)=0
++ v(xdut.xarr.xr13_xc12_q)=0 v(xdut.xarr.xr13_xc11_q)=0 v(xdut.xarr.xr13_xc10_q)=0
++ v(xdut.xarr.xr13_xc9_q)=0 v(xdut.xarr.xr13_xc8_q)=0 v(xdut.xarr.xr13_xc7_q)=0
++ v(xdut.xarr.xr13_xc6_q)=0 v(xdut.xarr.xr13_xc5_q)=0 v(xdut.xarr.xr13_xc4_q)=0
++ v(xdut.xarr.xr13_xc3_q)=0 v(xdut.xarr.xr13_xc2_q)=0 v(xdut.xarr.xr13_xc1_q)=0
++ v(xdut.xarr.xr13_xc0_q)=0
+.ic v(xdut.xarr.xr12_xc15_q)=0 v(xdut.xarr.xr12_xc14_q)=0 v(xdut.xarr.xr12_xc13_q)=0
++ v(xdut.xarr.xr12_xc12_q)=0 v(xdut.xarr.xr12_xc11_q)=0 v(xdut.xarr.xr12_xc10_q)=0
++ v(xdut.xarr.xr12_xc9_q)=0 v(xdut.xarr.xr12_xc8_q)=0 v(xdut.xarr.xr12_xc7_q)=0
++ v(xdut.xarr.xr12_xc6_q)=0 v(xdut.xarr.xr12_xc5_q)=0 v(xdut.xarr.xr12_xc4_q)=0
++ v(xdut.xarr.xr12_xc3_q)=0 v(xdut.xarr.xr12_xc2_q)=0 v(xdut.xarr.xr12_xc1_q)=0
++ v(xdut.xarr.xr12_xc0_q)=0
+.ic v(xdut.xarr.xr11_xc15_q)=0 v(xdut.xarr.xr11_xc14_q)=0 v(xdut.xarr.xr11_xc13_q)=0
++ v(xdut.xarr.xr11_xc12_q)=0 v(xdut.xarr.xr11_xc11_q)=0 v(xdut.xarr.xr11_xc10_q)=0
++ v(xdut.xarr.xr11_xc9_q)=0 v(xdut.xarr.xr11_xc8_q)=0 v(xdut.xarr.xr11_xc7_q)=0
++ v(xdut.xarr.xr11_xc6_q)=0 v(xdut.xarr.xr11_xc5_q)=0 v(xdut.xarr.xr11_xc4_q)=0
++ v(xdut.xarr.xr11_xc3_q)=0 v(xdut.xarr.xr11_xc2_q)=0 v(xdut.xarr.xr11_xc1_q)=0
++ v(xdut.xarr.xr11_xc0_q)=0
+.ic v(xdut.xarr.xr10_xc15_q)=0 v(xdut.xarr.xr10_xc14_q)=0 v(xdut.xarr.xr10_xc13_q)=0
++ v(xdut.xarr.xr10_xc12_q)=0 v(xdut.xarr.xr10_xc11_q)=0 v(xdut.xarr.xr10_xc10_q)=0
++ v(xdut.xarr.xr10_xc9_q)=0 v(xdut.xarr.xr10_xc8_q)=0 v(xdut.xarr.xr10_xc7_q)=0
++ v(xdut.xarr.xr10_xc6_q)=0 v(xdut.xarr.xr10_xc5_q)=0 v(xdut.xarr.xr10_xc4_q)=0
++ v(xdut.xarr.xr10_xc3_q)=0 v(xdut.xarr.xr10_xc2_q)=0 v(xdut.xarr.xr10_xc1_q)=0
++ v(xdut.xarr.xr10_xc0_q)=0
+.ic v(xdut.xarr.xr9_xc15_q)=0 v(xdut.xarr.xr9_xc14_q)=0 v(xdut.xarr.xr9_xc13_q)=0
++ v(xdut.xarr.xr9_xc12_q)=0 v(xdut.xarr.xr9_xc11_q)=0 v(xdut.xarr.xr9_xc10_q)=0
++ v(xdut.xarr.xr9_xc9_q)=0 v(xdut.xarr.xr9_xc8_q)=0 v(xdut.xarr.xr9_xc7_q)=0 v(xdut.xarr.xr9_xc6_q)=0
++ v(xdut.xarr.xr9_xc5_q)=0 v(xdut.xarr.xr9_xc4_q)=0 v(xdut.xarr.xr9_xc3_q)=0 v(xdut.xarr.xr9_xc2_q)=0
++ v(xdut.xarr.xr9_xc1_q)=0 v(xdut.xarr.xr9_xc0_q)=0
+.ic v(xdut.xarr.xr8_xc15_q)=0 v(xdut.xarr.xr8_xc14_q)=0 v(xdut.xarr.xr8_xc13_q)=0
++ v(xdut.xarr.xr8_xc12_q)=0 v(xdut.xarr.xr8_xc11_q)=0 v(xdut.xarr.xr8_xc10_q)=0
++ v(xdut.xarr.xr8_xc9_q)=0 v(xdut.xarr.xr8_xc8_q)=0 v(xdut.xarr.xr8_xc7_q)=0 v(xdut.xarr.xr8_xc6_q)=0
++ v(xdut.xarr.xr8_xc5_q)=0 v(xdut.xarr.xr8_xc4_q)=0 v(xdut.xarr.xr8_xc3_q)=0 v(xdut.xarr.xr8_xc2_q)=0
++ v(xdut.xarr.xr8_xc1_q)=0 v(xdut.xarr.xr8_xc0_q)=0
+.ic v(xdut.xarr.xr7_xc15_q)=0 v(xdut.xarr.xr7_xc14_q)=0 v(xdut.xarr.xr7_xc13_q)=0
++ v(xdut.xarr.xr7_xc12_q)=0 v(xdut.xarr.xr7_xc11_q)=0 v(xdut.xarr.xr7_xc10_q)=0
++ v(xdut.xarr.xr7_xc9_q)=0 v(xdut.xarr.xr7_xc8_q)=0 v(xdut.xarr.xr7_xc7_q)=0 v(xdut.xarr.xr7_xc6_q)=0
++ v(xdut.xarr.xr7_xc5_q)=0 v(xdut.xarr.xr7_xc4_q)=0 v(xdut.xarr.xr7_xc3_q)=0 v(xdut.xarr.xr7_xc2_q)=0
++ v(xdut.xarr.xr7_xc1_q)=0 v(xdut.xarr.xr7_xc0_q)=0
+.ic v(xdut.xarr.xr6_xc15_q)=0 v(xdut.xarr.xr6_xc14_q)=0 v(xdut.xarr.xr6_xc13_q)=0
++ v(xdut.xarr.xr6_xc12_q)=0 v(xdut.xarr.xr6_xc11_q)=0 v(xdut.xarr.xr6_xc10_q)=0
++ v(xdut.xarr.xr6_xc9_q)=0 v(xdut.xarr.xr6_xc8_q)=0 v(xdut.xarr.xr6_xc7_q)=0 v(xdut.xarr.xr6_xc6_q)=0
++ v(xdut.xarr.xr6_xc5_q)=0 v(xdut.xarr.xr6_xc4_q)=0 v(xdut.xarr.xr6_xc3_q)=0 v(xdut.xarr.xr6_xc2_q)=0
++ v(xdut.xarr.xr6_xc1_q)=0 v(xdut.xarr.xr6_xc0_q)=0
+.ic v(xdut.xarr.xr5_xc15_q)=0 v(xdut.xarr.xr5_xc14_q)=0 v(xdut.xarr.xr5_xc13_q)=0
++ v(xdut.xarr.xr5_xc12_q)=0 v(xdut.xarr.xr5_xc11_q)=0 v(xdut.xarr.xr5_xc10_q)=0
++ v(xdut.xarr.xr5_xc9_q)=0 v(xdut.xarr.xr5_xc8_q)=0 v(xdut.xarr.xr5_xc7_q)=0 v(xdut.xarr.xr5_xc6_q)=0
++ v(xdut.xarr.xr5_xc5_q)=0 v(xdut.xarr.xr5_xc4_q)=0 v(xdut.xarr.xr5_xc3_q)=0 v(xdut.xarr.xr5_xc2_q)=0
++ v(xdut.xarr.xr5_xc1_q)=0 v(xdut.xarr.xr5_xc0_q)=0
+.ic v(xdut.xarr.xr4_xc15_q)=0 v(xdut.xarr.xr4_xc14_q)=0 v(xdut.xarr.xr4_xc13_q)=0
++ v(xdut.xarr.xr4_xc12_q)=0 v(xdut.xarr.xr4_xc11_q)=0 v(xdut.xarr.xr4_xc10_q)=0
++ v(xdut.xarr.xr4_xc9_q)=0 v(xdut.xarr.xr4_xc8_q)=0 v(xdut.xarr.xr4_xc7_q)=0 v(xdut.xarr.xr4_xc6_q)=0
++ v(xdut.xarr.xr4_xc5_q)=0 v(xdut.xarr.xr4_xc4_q)=0 v(xdut.xarr.xr4_xc3_q)=0 v(xdut.xarr.xr4_xc2_q)=0
++ v(xdut.xarr.xr4_xc1_q)=0 v(xdut.xarr.xr4_xc0_q)=0
+.ic v(xdut.xarr.xr3_xc15_q)=0 v(xdut.xarr.xr3_xc14_q)=0 v(xdut.xarr.xr3_xc13_q)=0
++ v(xdut.xarr.xr3_xc12_q)=0 v(xdut.xarr.xr3_xc11_q)=0 v(xdut.xarr.xr3_xc10_q)=0
++ v(xdut.xarr.xr3_xc9_q)=0 v(xdut.xarr.xr3_xc8_q)=0 v(xdut.xarr.xr3_xc7_q)=0 v(xdut.xarr.xr3_xc6_q)=0
++ v(xdut.xarr.xr3_xc5_q)=0 v(xdut.xarr.xr3_xc4_q)=0 v(xdut.xarr.xr3_xc3_q)=0 v(xdut.xarr.xr3_xc2_q)=0
++ v(xdut.xarr.xr3_xc1_q)=0 v(xdut.xarr.xr3_xc0_q)=0
+.ic v(xdut.xarr.xr2_xc15_q)=0 v(xdut.xarr.xr2_xc14_q)=0 v(xdut.xarr.xr2_xc13_q)=0
++ v(xdut.xarr.xr2_xc12_q)=0 v(xdut.xarr.xr2_xc11_q)=0 v(xdut.xarr.xr2_xc10_q)=0
++ v(xdut.xarr.xr2_xc9_q)=0 v(xdut.xarr.xr2_xc8_q)=0 v(xdut.xarr.xr2_xc7_q)=0 v(xdut.xarr.xr2_xc6_q)=0
++ v(xdut.xarr.xr2_xc5_q)=0 v(xdut.xarr.xr2_xc4_q)=0 v(xdut.xarr.xr2_xc3_q)=0 v(xdut.xarr.xr2_xc2_q)=0
++ v(xdut.xarr.xr2_xc1_q)=0 v(xdut.xarr.xr2_xc0_q)=0
+.ic v(xdut.xarr.xr1_xc15_q)=0 v(xdut.xarr.xr1_xc14_q)=0 v(xdut.xarr.xr1_xc13_q)=0
++ v(xdut.xarr.xr1_xc12_q)=0 v(xdut.xarr.xr1_xc11_q)=0 v(xdut.xarr.xr1_xc10_q)=0
++ v(xdut.xarr.xr1_xc9_q)=0 v(xdut.xarr.xr1_xc8_q)=0 v(xdut.xarr.xr1_xc7_q)=0 v(xdut.xarr.xr1_xc6_q)=0
++ v(xdut.xarr.xr1_xc5_q)=0 v(xdut.xarr.xr1_xc4_q)=0 v(xdut.xarr.xr1_xc3_q)=0 v(xdut.xarr.xr1_xc2_q)=0
++ v(xdut.xarr.xr1_xc1_q)=0 v(xdut.xarr.xr1_xc0_q)=0
+.ic v(xdut.xarr.xr0_xc15_q)=0 v(xdut.xarr.xr0_xc14_q)=0 v(xdut.xarr.xr0_xc13_q)=0
++ v(xdut.xarr.xr0_xc12_q)=0 v(xdut.xarr.xr0_xc11_q)=0 v(xdut.xarr.xr0_xc10_q)=0
++ v(xdut.xarr.xr0_xc9_q)=0 v(xdut.xarr.xr0_xc8_q)=0 v(xdut.xarr.xr0_xc7_q)=0 v(xdut.xarr.xr0_xc6_q)=0
++ v(xdut.xarr.xr0_xc5_q)=0 v(xdut.xarr.xr0_xc4_q)=0 v(xdut.xarr.xr0_xc3_q)=0 v(xdut.xarr.xr0_xc2_q)=0
++ v(xdut.xarr.xr0_xc1_q)=0 v(xdut.xarr.xr0_xc0_q)=0
+.ic v(xdut.xrd15.m)=0 v(xdut.xrd14.m)=0 v(xdut.xrd13.m)=0 v(xdut.xrd12.m)=0 v(xdut.xrd11.m)=0
++ v(xdut.xrd10.m)=0 v(xdut.xrd9.m)=0 v(xdut.xrd8.m)=0 v(xdut.xrd7.m)=0 v(xdut.xrd6.m)=0
++ v(xdut.xrd5.m)=0 v(xdut.xrd4.m)=0 v(xdut.xrd3.m)=0 v(xdut.xrd2.m)=0 v(xdut.xrd1.m)=0
 + v(xdut.xrd0.m)=0
 
 .include $ROOT/spice/sk_regulator.spice
@@ -198,8 +198,15 @@ save vdd clk q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 vrail
 + vvdd#branch vvref#branch vclk#branch va31#branch va20#branch vcs#branch vwe#branch
 + vre#branch vdo#branch vde#branch vlo#branch vhi#branch
 + vref_s clk_s a31_s a20_s cs_s we_s re_s do_s de_s lo_s hi_s
-tran 0.5n 820n
+tran 0.5n 695n 0 2n
+let npoints = length(time)
+echo "read bench: $&npoints time points"
+
 let fail = 0
+let tend = time[length(time) - 1]
+if tend < 6.94e-7
+  let fail = 1
+end
 meas tran vddv find v(vdd) at=1n
 if vddv < 0.5
   let fail = 1
@@ -210,9 +217,9 @@ let v10 = 0.1*vddv
 
 * READ ACCESSES
 * cycle, expected odd bits, expected even bits
-compose kr values 5 7 8 9 10 11 12 13 14 15 16 17
-compose eo values 0 1 1 0 1 0 0 1 0 1 1 0
-compose ee values 0 1 0 1 0 1 0 1 0 0 1 1
+compose kr values 5 7 8 9 10 11 12 13 14 15
+compose eo values 0 1 1 0 0 1 0 1 1 0
+compose ee values 0 1 0 1 0 1 0 0 1 1
 let nrd = length(kr)
 let acc = 0
 let nerr = 0
@@ -282,9 +289,9 @@ end
 let ptot = -v(vdd)*i(vvdd) - v(vref_s)*i(vvref) - v(clk_s)*i(vclk) - v(a31_s)*i(va31)
 + - v(a20_s)*i(va20) - v(cs_s)*i(vcs) - v(we_s)*i(vwe) - v(re_s)*i(vre) - v(do_s)*i(vdo)
 + - v(de_s)*i(vde) - v(lo_s)*i(vlo) - v(hi_s)*i(vhi)
-* idle reference in cycle 18's slot
+* idle reference in cycle 16's slot
 let eidle = -1
-meas tran eidle integ ptot from=730n to=770n
+meas tran eidle integ ptot from=650n to=690n
 if eidle < 0
   let fail = 1
 end

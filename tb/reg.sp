@@ -6,7 +6,7 @@ reg: sk_regulator with the real array as load, in retention and in the calibrati
 * Run parameters: the defaults set the start-up run (bias and OTA as with REG_EN low), and
 * the state runs change them with alterparam.
 .param kcopy=1 penable=0 pcode3=1 pcode2=1 pcode1=1 pcode0=1 pbleed=0 tbleed=1
-.param prail=0.7 pcq=0 pcqb=0.7
+.param prail=0.7 pcq=0
 .param pnb=0 prt=0 pibp={vdd} pibn=0 pg={vdd} ptail={vdd} pd1=0 plkb=0
 * string taps as a share of the rail (sk_rstring's resistor lengths)
 .param rt1=0.8928 rt2=0.80636 rt3=0.73519 rt4=0.67557 rt5=0.62492 rt6=0.58133 rt7=0.54345
@@ -84,27 +84,28 @@ Xfl fl ibn2 0 sk_regfloor
 
 * INITIAL STATE
 * Held at these values for the operating point of each run and released at 0 s: rail and
-* cap (with the cap_cmim's inner node), the bias core, and every cell (data cells at 0, the
-* canary row xr16 at pcq)
+* cap (with the cap_cmim's inner node), the bias core, and Q of every cell, which sets its
+* QB (data cells at 0, the canary row xr16 at pcq). Each held node costs a scan of every
+* matrix column in each step of that operating point (ngspice's ZeroNoncurRow).
 .ic v(vrail)={prail} v(xreg.cz)={prail} v(xreg.ct)={prail} v(xreg.xc.1)={prail}
 .ic v(xreg.xbias.nb)={pnb} v(xreg.xbias.rt)={prt} v(xreg.ibp)={pibp} v(xreg.ibn)={pibn}
-.ic v(xarr.xr0.xc15.q)=0 v(xarr.xr0.xc15.qb)={prail} v(xarr.xr0.xc14.q)=0 v(xarr.xr0.xc14.qb)={prail} v(xarr.xr0.xc13.q)=0 v(xarr.xr0.xc13.qb)={prail} v(xarr.xr0.xc12.q)=0 v(xarr.xr0.xc12.qb)={prail} v(xarr.xr0.xc11.q)=0 v(xarr.xr0.xc11.qb)={prail} v(xarr.xr0.xc10.q)=0 v(xarr.xr0.xc10.qb)={prail} v(xarr.xr0.xc9.q)=0 v(xarr.xr0.xc9.qb)={prail} v(xarr.xr0.xc8.q)=0 v(xarr.xr0.xc8.qb)={prail} v(xarr.xr0.xc7.q)=0 v(xarr.xr0.xc7.qb)={prail} v(xarr.xr0.xc6.q)=0 v(xarr.xr0.xc6.qb)={prail} v(xarr.xr0.xc5.q)=0 v(xarr.xr0.xc5.qb)={prail} v(xarr.xr0.xc4.q)=0 v(xarr.xr0.xc4.qb)={prail} v(xarr.xr0.xc3.q)=0 v(xarr.xr0.xc3.qb)={prail} v(xarr.xr0.xc2.q)=0 v(xarr.xr0.xc2.qb)={prail} v(xarr.xr0.xc1.q)=0 v(xarr.xr0.xc1.qb)={prail} v(xarr.xr0.xc0.q)=0 v(xarr.xr0.xc0.qb)={prail}
-.ic v(xarr.xr1.xc15.q)=0 v(xarr.xr1.xc15.qb)={prail} v(xarr.xr1.xc14.q)=0 v(xarr.xr1.xc14.qb)={prail} v(xarr.xr1.xc13.q)=0 v(xarr.xr1.xc13.qb)={prail} v(xarr.xr1.xc12.q)=0 v(xarr.xr1.xc12.qb)={prail} v(xarr.xr1.xc11.q)=0 v(xarr.xr1.xc11.qb)={prail} v(xarr.xr1.xc10.q)=0 v(xarr.xr1.xc10.qb)={prail} v(xarr.xr1.xc9.q)=0 v(xarr.xr1.xc9.qb)={prail} v(xarr.xr1.xc8.q)=0 v(xarr.xr1.xc8.qb)={prail} v(xarr.xr1.xc7.q)=0 v(xarr.xr1.xc7.qb)={prail} v(xarr.xr1.xc6.q)=0 v(xarr.xr1.xc6.qb)={prail} v(xarr.xr1.xc5.q)=0 v(xarr.xr1.xc5.qb)={prail} v(xarr.xr1.xc4.q)=0 v(xarr.xr1.xc4.qb)={prail} v(xarr.xr1.xc3.q)=0 v(xarr.xr1.xc3.qb)={prail} v(xarr.xr1.xc2.q)=0 v(xarr.xr1.xc2.qb)={prail} v(xarr.xr1.xc1.q)=0 v(xarr.xr1.xc1.qb)={prail} v(xarr.xr1.xc0.q)=0 v(xarr.xr1.xc0.qb)={prail}
-.ic v(xarr.xr2.xc15.q)=0 v(xarr.xr2.xc15.qb)={prail} v(xarr.xr2.xc14.q)=0 v(xarr.xr2.xc14.qb)={prail} v(xarr.xr2.xc13.q)=0 v(xarr.xr2.xc13.qb)={prail} v(xarr.xr2.xc12.q)=0 v(xarr.xr2.xc12.qb)={prail} v(xarr.xr2.xc11.q)=0 v(xarr.xr2.xc11.qb)={prail} v(xarr.xr2.xc10.q)=0 v(xarr.xr2.xc10.qb)={prail} v(xarr.xr2.xc9.q)=0 v(xarr.xr2.xc9.qb)={prail} v(xarr.xr2.xc8.q)=0 v(xarr.xr2.xc8.qb)={prail} v(xarr.xr2.xc7.q)=0 v(xarr.xr2.xc7.qb)={prail} v(xarr.xr2.xc6.q)=0 v(xarr.xr2.xc6.qb)={prail} v(xarr.xr2.xc5.q)=0 v(xarr.xr2.xc5.qb)={prail} v(xarr.xr2.xc4.q)=0 v(xarr.xr2.xc4.qb)={prail} v(xarr.xr2.xc3.q)=0 v(xarr.xr2.xc3.qb)={prail} v(xarr.xr2.xc2.q)=0 v(xarr.xr2.xc2.qb)={prail} v(xarr.xr2.xc1.q)=0 v(xarr.xr2.xc1.qb)={prail} v(xarr.xr2.xc0.q)=0 v(xarr.xr2.xc0.qb)={prail}
-.ic v(xarr.xr3.xc15.q)=0 v(xarr.xr3.xc15.qb)={prail} v(xarr.xr3.xc14.q)=0 v(xarr.xr3.xc14.qb)={prail} v(xarr.xr3.xc13.q)=0 v(xarr.xr3.xc13.qb)={prail} v(xarr.xr3.xc12.q)=0 v(xarr.xr3.xc12.qb)={prail} v(xarr.xr3.xc11.q)=0 v(xarr.xr3.xc11.qb)={prail} v(xarr.xr3.xc10.q)=0 v(xarr.xr3.xc10.qb)={prail} v(xarr.xr3.xc9.q)=0 v(xarr.xr3.xc9.qb)={prail} v(xarr.xr3.xc8.q)=0 v(xarr.xr3.xc8.qb)={prail} v(xarr.xr3.xc7.q)=0 v(xarr.xr3.xc7.qb)={prail} v(xarr.xr3.xc6.q)=0 v(xarr.xr3.xc6.qb)={prail} v(xarr.xr3.xc5.q)=0 v(xarr.xr3.xc5.qb)={prail} v(xarr.xr3.xc4.q)=0 v(xarr.xr3.xc4.qb)={prail} v(xarr.xr3.xc3.q)=0 v(xarr.xr3.xc3.qb)={prail} v(xarr.xr3.xc2.q)=0 v(xarr.xr3.xc2.qb)={prail} v(xarr.xr3.xc1.q)=0 v(xarr.xr3.xc1.qb)={prail} v(xarr.xr3.xc0.q)=0 v(xarr.xr3.xc0.qb)={prail}
-.ic v(xarr.xr4.xc15.q)=0 v(xarr.xr4.xc15.qb)={prail} v(xarr.xr4.xc14.q)=0 v(xarr.xr4.xc14.qb)={prail} v(xarr.xr4.xc13.q)=0 v(xarr.xr4.xc13.qb)={prail} v(xarr.xr4.xc12.q)=0 v(xarr.xr4.xc12.qb)={prail} v(xarr.xr4.xc11.q)=0 v(xarr.xr4.xc11.qb)={prail} v(xarr.xr4.xc10.q)=0 v(xarr.xr4.xc10.qb)={prail} v(xarr.xr4.xc9.q)=0 v(xarr.xr4.xc9.qb)={prail} v(xarr.xr4.xc8.q)=0 v(xarr.xr4.xc8.qb)={prail} v(xarr.xr4.xc7.q)=0 v(xarr.xr4.xc7.qb)={prail} v(xarr.xr4.xc6.q)=0 v(xarr.xr4.xc6.qb)={prail} v(xarr.xr4.xc5.q)=0 v(xarr.xr4.xc5.qb)={prail} v(xarr.xr4.xc4.q)=0 v(xarr.xr4.xc4.qb)={prail} v(xarr.xr4.xc3.q)=0 v(xarr.xr4.xc3.qb)={prail} v(xarr.xr4.xc2.q)=0 v(xarr.xr4.xc2.qb)={prail} v(xarr.xr4.xc1.q)=0 v(xarr.xr4.xc1.qb)={prail} v(xarr.xr4.xc0.q)=0 v(xarr.xr4.xc0.qb)={prail}
-.ic v(xarr.xr5.xc15.q)=0 v(xarr.xr5.xc15.qb)={prail} v(xarr.xr5.xc14.q)=0 v(xarr.xr5.xc14.qb)={prail} v(xarr.xr5.xc13.q)=0 v(xarr.xr5.xc13.qb)={prail} v(xarr.xr5.xc12.q)=0 v(xarr.xr5.xc12.qb)={prail} v(xarr.xr5.xc11.q)=0 v(xarr.xr5.xc11.qb)={prail} v(xarr.xr5.xc10.q)=0 v(xarr.xr5.xc10.qb)={prail} v(xarr.xr5.xc9.q)=0 v(xarr.xr5.xc9.qb)={prail} v(xarr.xr5.xc8.q)=0 v(xarr.xr5.xc8.qb)={prail} v(xarr.xr5.xc7.q)=0 v(xarr.xr5.xc7.qb)={prail} v(xarr.xr5.xc6.q)=0 v(xarr.xr5.xc6.qb)={prail} v(xarr.xr5.xc5.q)=0 v(xarr.xr5.xc5.qb)={prail} v(xarr.xr5.xc4.q)=0 v(xarr.xr5.xc4.qb)={prail} v(xarr.xr5.xc3.q)=0 v(xarr.xr5.xc3.qb)={prail} v(xarr.xr5.xc2.q)=0 v(xarr.xr5.xc2.qb)={prail} v(xarr.xr5.xc1.q)=0 v(xarr.xr5.xc1.qb)={prail} v(xarr.xr5.xc0.q)=0 v(xarr.xr5.xc0.qb)={prail}
-.ic v(xarr.xr6.xc15.q)=0 v(xarr.xr6.xc15.qb)={prail} v(xarr.xr6.xc14.q)=0 v(xarr.xr6.xc14.qb)={prail} v(xarr.xr6.xc13.q)=0 v(xarr.xr6.xc13.qb)={prail} v(xarr.xr6.xc12.q)=0 v(xarr.xr6.xc12.qb)={prail} v(xarr.xr6.xc11.q)=0 v(xarr.xr6.xc11.qb)={prail} v(xarr.xr6.xc10.q)=0 v(xarr.xr6.xc10.qb)={prail} v(xarr.xr6.xc9.q)=0 v(xarr.xr6.xc9.qb)={prail} v(xarr.xr6.xc8.q)=0 v(xarr.xr6.xc8.qb)={prail} v(xarr.xr6.xc7.q)=0 v(xarr.xr6.xc7.qb)={prail} v(xarr.xr6.xc6.q)=0 v(xarr.xr6.xc6.qb)={prail} v(xarr.xr6.xc5.q)=0 v(xarr.xr6.xc5.qb)={prail} v(xarr.xr6.xc4.q)=0 v(xarr.xr6.xc4.qb)={prail} v(xarr.xr6.xc3.q)=0 v(xarr.xr6.xc3.qb)={prail} v(xarr.xr6.xc2.q)=0 v(xarr.xr6.xc2.qb)={prail} v(xarr.xr6.xc1.q)=0 v(xarr.xr6.xc1.qb)={prail} v(xarr.xr6.xc0.q)=0 v(xarr.xr6.xc0.qb)={prail}
-.ic v(xarr.xr7.xc15.q)=0 v(xarr.xr7.xc15.qb)={prail} v(xarr.xr7.xc14.q)=0 v(xarr.xr7.xc14.qb)={prail} v(xarr.xr7.xc13.q)=0 v(xarr.xr7.xc13.qb)={prail} v(xarr.xr7.xc12.q)=0 v(xarr.xr7.xc12.qb)={prail} v(xarr.xr7.xc11.q)=0 v(xarr.xr7.xc11.qb)={prail} v(xarr.xr7.xc10.q)=0 v(xarr.xr7.xc10.qb)={prail} v(xarr.xr7.xc9.q)=0 v(xarr.xr7.xc9.qb)={prail} v(xarr.xr7.xc8.q)=0 v(xarr.xr7.xc8.qb)={prail} v(xarr.xr7.xc7.q)=0 v(xarr.xr7.xc7.qb)={prail} v(xarr.xr7.xc6.q)=0 v(xarr.xr7.xc6.qb)={prail} v(xarr.xr7.xc5.q)=0 v(xarr.xr7.xc5.qb)={prail} v(xarr.xr7.xc4.q)=0 v(xarr.xr7.xc4.qb)={prail} v(xarr.xr7.xc3.q)=0 v(xarr.xr7.xc3.qb)={prail} v(xarr.xr7.xc2.q)=0 v(xarr.xr7.xc2.qb)={prail} v(xarr.xr7.xc1.q)=0 v(xarr.xr7.xc1.qb)={prail} v(xarr.xr7.xc0.q)=0 v(xarr.xr7.xc0.qb)={prail}
-.ic v(xarr.xr8.xc15.q)=0 v(xarr.xr8.xc15.qb)={prail} v(xarr.xr8.xc14.q)=0 v(xarr.xr8.xc14.qb)={prail} v(xarr.xr8.xc13.q)=0 v(xarr.xr8.xc13.qb)={prail} v(xarr.xr8.xc12.q)=0 v(xarr.xr8.xc12.qb)={prail} v(xarr.xr8.xc11.q)=0 v(xarr.xr8.xc11.qb)={prail} v(xarr.xr8.xc10.q)=0 v(xarr.xr8.xc10.qb)={prail} v(xarr.xr8.xc9.q)=0 v(xarr.xr8.xc9.qb)={prail} v(xarr.xr8.xc8.q)=0 v(xarr.xr8.xc8.qb)={prail} v(xarr.xr8.xc7.q)=0 v(xarr.xr8.xc7.qb)={prail} v(xarr.xr8.xc6.q)=0 v(xarr.xr8.xc6.qb)={prail} v(xarr.xr8.xc5.q)=0 v(xarr.xr8.xc5.qb)={prail} v(xarr.xr8.xc4.q)=0 v(xarr.xr8.xc4.qb)={prail} v(xarr.xr8.xc3.q)=0 v(xarr.xr8.xc3.qb)={prail} v(xarr.xr8.xc2.q)=0 v(xarr.xr8.xc2.qb)={prail} v(xarr.xr8.xc1.q)=0 v(xarr.xr8.xc1.qb)={prail} v(xarr.xr8.xc0.q)=0 v(xarr.xr8.xc0.qb)={prail}
-.ic v(xarr.xr9.xc15.q)=0 v(xarr.xr9.xc15.qb)={prail} v(xarr.xr9.xc14.q)=0 v(xarr.xr9.xc14.qb)={prail} v(xarr.xr9.xc13.q)=0 v(xarr.xr9.xc13.qb)={prail} v(xarr.xr9.xc12.q)=0 v(xarr.xr9.xc12.qb)={prail} v(xarr.xr9.xc11.q)=0 v(xarr.xr9.xc11.qb)={prail} v(xarr.xr9.xc10.q)=0 v(xarr.xr9.xc10.qb)={prail} v(xarr.xr9.xc9.q)=0 v(xarr.xr9.xc9.qb)={prail} v(xarr.xr9.xc8.q)=0 v(xarr.xr9.xc8.qb)={prail} v(xarr.xr9.xc7.q)=0 v(xarr.xr9.xc7.qb)={prail} v(xarr.xr9.xc6.q)=0 v(xarr.xr9.xc6.qb)={prail} v(xarr.xr9.xc5.q)=0 v(xarr.xr9.xc5.qb)={prail} v(xarr.xr9.xc4.q)=0 v(xarr.xr9.xc4.qb)={prail} v(xarr.xr9.xc3.q)=0 v(xarr.xr9.xc3.qb)={prail} v(xarr.xr9.xc2.q)=0 v(xarr.xr9.xc2.qb)={prail} v(xarr.xr9.xc1.q)=0 v(xarr.xr9.xc1.qb)={prail} v(xarr.xr9.xc0.q)=0 v(xarr.xr9.xc0.qb)={prail}
-.ic v(xarr.xr10.xc15.q)=0 v(xarr.xr10.xc15.qb)={prail} v(xarr.xr10.xc14.q)=0 v(xarr.xr10.xc14.qb)={prail} v(xarr.xr10.xc13.q)=0 v(xarr.xr10.xc13.qb)={prail} v(xarr.xr10.xc12.q)=0 v(xarr.xr10.xc12.qb)={prail} v(xarr.xr10.xc11.q)=0 v(xarr.xr10.xc11.qb)={prail} v(xarr.xr10.xc10.q)=0 v(xarr.xr10.xc10.qb)={prail} v(xarr.xr10.xc9.q)=0 v(xarr.xr10.xc9.qb)={prail} v(xarr.xr10.xc8.q)=0 v(xarr.xr10.xc8.qb)={prail} v(xarr.xr10.xc7.q)=0 v(xarr.xr10.xc7.qb)={prail} v(xarr.xr10.xc6.q)=0 v(xarr.xr10.xc6.qb)={prail} v(xarr.xr10.xc5.q)=0 v(xarr.xr10.xc5.qb)={prail} v(xarr.xr10.xc4.q)=0 v(xarr.xr10.xc4.qb)={prail} v(xarr.xr10.xc3.q)=0 v(xarr.xr10.xc3.qb)={prail} v(xarr.xr10.xc2.q)=0 v(xarr.xr10.xc2.qb)={prail} v(xarr.xr10.xc1.q)=0 v(xarr.xr10.xc1.qb)={prail} v(xarr.xr10.xc0.q)=0 v(xarr.xr10.xc0.qb)={prail}
-.ic v(xarr.xr11.xc15.q)=0 v(xarr.xr11.xc15.qb)={prail} v(xarr.xr11.xc14.q)=0 v(xarr.xr11.xc14.qb)={prail} v(xarr.xr11.xc13.q)=0 v(xarr.xr11.xc13.qb)={prail} v(xarr.xr11.xc12.q)=0 v(xarr.xr11.xc12.qb)={prail} v(xarr.xr11.xc11.q)=0 v(xarr.xr11.xc11.qb)={prail} v(xarr.xr11.xc10.q)=0 v(xarr.xr11.xc10.qb)={prail} v(xarr.xr11.xc9.q)=0 v(xarr.xr11.xc9.qb)={prail} v(xarr.xr11.xc8.q)=0 v(xarr.xr11.xc8.qb)={prail} v(xarr.xr11.xc7.q)=0 v(xarr.xr11.xc7.qb)={prail} v(xarr.xr11.xc6.q)=0 v(xarr.xr11.xc6.qb)={prail} v(xarr.xr11.xc5.q)=0 v(xarr.xr11.xc5.qb)={prail} v(xarr.xr11.xc4.q)=0 v(xarr.xr11.xc4.qb)={prail} v(xarr.xr11.xc3.q)=0 v(xarr.xr11.xc3.qb)={prail} v(xarr.xr11.xc2.q)=0 v(xarr.xr11.xc2.qb)={prail} v(xarr.xr11.xc1.q)=0 v(xarr.xr11.xc1.qb)={prail} v(xarr.xr11.xc0.q)=0 v(xarr.xr11.xc0.qb)={prail}
-.ic v(xarr.xr12.xc15.q)=0 v(xarr.xr12.xc15.qb)={prail} v(xarr.xr12.xc14.q)=0 v(xarr.xr12.xc14.qb)={prail} v(xarr.xr12.xc13.q)=0 v(xarr.xr12.xc13.qb)={prail} v(xarr.xr12.xc12.q)=0 v(xarr.xr12.xc12.qb)={prail} v(xarr.xr12.xc11.q)=0 v(xarr.xr12.xc11.qb)={prail} v(xarr.xr12.xc10.q)=0 v(xarr.xr12.xc10.qb)={prail} v(xarr.xr12.xc9.q)=0 v(xarr.xr12.xc9.qb)={prail} v(xarr.xr12.xc8.q)=0 v(xarr.xr12.xc8.qb)={prail} v(xarr.xr12.xc7.q)=0 v(xarr.xr12.xc7.qb)={prail} v(xarr.xr12.xc6.q)=0 v(xarr.xr12.xc6.qb)={prail} v(xarr.xr12.xc5.q)=0 v(xarr.xr12.xc5.qb)={prail} v(xarr.xr12.xc4.q)=0 v(xarr.xr12.xc4.qb)={prail} v(xarr.xr12.xc3.q)=0 v(xarr.xr12.xc3.qb)={prail} v(xarr.xr12.xc2.q)=0 v(xarr.xr12.xc2.qb)={prail} v(xarr.xr12.xc1.q)=0 v(xarr.xr12.xc1.qb)={prail} v(xarr.xr12.xc0.q)=0 v(xarr.xr12.xc0.qb)={prail}
-.ic v(xarr.xr13.xc15.q)=0 v(xarr.xr13.xc15.qb)={prail} v(xarr.xr13.xc14.q)=0 v(xarr.xr13.xc14.qb)={prail} v(xarr.xr13.xc13.q)=0 v(xarr.xr13.xc13.qb)={prail} v(xarr.xr13.xc12.q)=0 v(xarr.xr13.xc12.qb)={prail} v(xarr.xr13.xc11.q)=0 v(xarr.xr13.xc11.qb)={prail} v(xarr.xr13.xc10.q)=0 v(xarr.xr13.xc10.qb)={prail} v(xarr.xr13.xc9.q)=0 v(xarr.xr13.xc9.qb)={prail} v(xarr.xr13.xc8.q)=0 v(xarr.xr13.xc8.qb)={prail} v(xarr.xr13.xc7.q)=0 v(xarr.xr13.xc7.qb)={prail} v(xarr.xr13.xc6.q)=0 v(xarr.xr13.xc6.qb)={prail} v(xarr.xr13.xc5.q)=0 v(xarr.xr13.xc5.qb)={prail} v(xarr.xr13.xc4.q)=0 v(xarr.xr13.xc4.qb)={prail} v(xarr.xr13.xc3.q)=0 v(xarr.xr13.xc3.qb)={prail} v(xarr.xr13.xc2.q)=0 v(xarr.xr13.xc2.qb)={prail} v(xarr.xr13.xc1.q)=0 v(xarr.xr13.xc1.qb)={prail} v(xarr.xr13.xc0.q)=0 v(xarr.xr13.xc0.qb)={prail}
-.ic v(xarr.xr14.xc15.q)=0 v(xarr.xr14.xc15.qb)={prail} v(xarr.xr14.xc14.q)=0 v(xarr.xr14.xc14.qb)={prail} v(xarr.xr14.xc13.q)=0 v(xarr.xr14.xc13.qb)={prail} v(xarr.xr14.xc12.q)=0 v(xarr.xr14.xc12.qb)={prail} v(xarr.xr14.xc11.q)=0 v(xarr.xr14.xc11.qb)={prail} v(xarr.xr14.xc10.q)=0 v(xarr.xr14.xc10.qb)={prail} v(xarr.xr14.xc9.q)=0 v(xarr.xr14.xc9.qb)={prail} v(xarr.xr14.xc8.q)=0 v(xarr.xr14.xc8.qb)={prail} v(xarr.xr14.xc7.q)=0 v(xarr.xr14.xc7.qb)={prail} v(xarr.xr14.xc6.q)=0 v(xarr.xr14.xc6.qb)={prail} v(xarr.xr14.xc5.q)=0 v(xarr.xr14.xc5.qb)={prail} v(xarr.xr14.xc4.q)=0 v(xarr.xr14.xc4.qb)={prail} v(xarr.xr14.xc3.q)=0 v(xarr.xr14.xc3.qb)={prail} v(xarr.xr14.xc2.q)=0 v(xarr.xr14.xc2.qb)={prail} v(xarr.xr14.xc1.q)=0 v(xarr.xr14.xc1.qb)={prail} v(xarr.xr14.xc0.q)=0 v(xarr.xr14.xc0.qb)={prail}
-.ic v(xarr.xr15.xc15.q)=0 v(xarr.xr15.xc15.qb)={prail} v(xarr.xr15.xc14.q)=0 v(xarr.xr15.xc14.qb)={prail} v(xarr.xr15.xc13.q)=0 v(xarr.xr15.xc13.qb)={prail} v(xarr.xr15.xc12.q)=0 v(xarr.xr15.xc12.qb)={prail} v(xarr.xr15.xc11.q)=0 v(xarr.xr15.xc11.qb)={prail} v(xarr.xr15.xc10.q)=0 v(xarr.xr15.xc10.qb)={prail} v(xarr.xr15.xc9.q)=0 v(xarr.xr15.xc9.qb)={prail} v(xarr.xr15.xc8.q)=0 v(xarr.xr15.xc8.qb)={prail} v(xarr.xr15.xc7.q)=0 v(xarr.xr15.xc7.qb)={prail} v(xarr.xr15.xc6.q)=0 v(xarr.xr15.xc6.qb)={prail} v(xarr.xr15.xc5.q)=0 v(xarr.xr15.xc5.qb)={prail} v(xarr.xr15.xc4.q)=0 v(xarr.xr15.xc4.qb)={prail} v(xarr.xr15.xc3.q)=0 v(xarr.xr15.xc3.qb)={prail} v(xarr.xr15.xc2.q)=0 v(xarr.xr15.xc2.qb)={prail} v(xarr.xr15.xc1.q)=0 v(xarr.xr15.xc1.qb)={prail} v(xarr.xr15.xc0.q)=0 v(xarr.xr15.xc0.qb)={prail}
-.ic v(xarr.xr16.xc15.q)={pcq} v(xarr.xr16.xc15.qb)={pcqb} v(xarr.xr16.xc14.q)={pcq} v(xarr.xr16.xc14.qb)={pcqb} v(xarr.xr16.xc13.q)={pcq} v(xarr.xr16.xc13.qb)={pcqb} v(xarr.xr16.xc12.q)={pcq} v(xarr.xr16.xc12.qb)={pcqb} v(xarr.xr16.xc11.q)={pcq} v(xarr.xr16.xc11.qb)={pcqb} v(xarr.xr16.xc10.q)={pcq} v(xarr.xr16.xc10.qb)={pcqb} v(xarr.xr16.xc9.q)={pcq} v(xarr.xr16.xc9.qb)={pcqb} v(xarr.xr16.xc8.q)={pcq} v(xarr.xr16.xc8.qb)={pcqb} v(xarr.xr16.xc7.q)={pcq} v(xarr.xr16.xc7.qb)={pcqb} v(xarr.xr16.xc6.q)={pcq} v(xarr.xr16.xc6.qb)={pcqb} v(xarr.xr16.xc5.q)={pcq} v(xarr.xr16.xc5.qb)={pcqb} v(xarr.xr16.xc4.q)={pcq} v(xarr.xr16.xc4.qb)={pcqb} v(xarr.xr16.xc3.q)={pcq} v(xarr.xr16.xc3.qb)={pcqb} v(xarr.xr16.xc2.q)={pcq} v(xarr.xr16.xc2.qb)={pcqb} v(xarr.xr16.xc1.q)={pcq} v(xarr.xr16.xc1.qb)={pcqb} v(xarr.xr16.xc0.q)={pcq} v(xarr.xr16.xc0.qb)={pcqb}
+.ic v(xarr.xr0.xc15.q)=0 v(xarr.xr0.xc14.q)=0 v(xarr.xr0.xc13.q)=0 v(xarr.xr0.xc12.q)=0 v(xarr.xr0.xc11.q)=0 v(xarr.xr0.xc10.q)=0 v(xarr.xr0.xc9.q)=0 v(xarr.xr0.xc8.q)=0 v(xarr.xr0.xc7.q)=0 v(xarr.xr0.xc6.q)=0 v(xarr.xr0.xc5.q)=0 v(xarr.xr0.xc4.q)=0 v(xarr.xr0.xc3.q)=0 v(xarr.xr0.xc2.q)=0 v(xarr.xr0.xc1.q)=0 v(xarr.xr0.xc0.q)=0
+.ic v(xarr.xr1.xc15.q)=0 v(xarr.xr1.xc14.q)=0 v(xarr.xr1.xc13.q)=0 v(xarr.xr1.xc12.q)=0 v(xarr.xr1.xc11.q)=0 v(xarr.xr1.xc10.q)=0 v(xarr.xr1.xc9.q)=0 v(xarr.xr1.xc8.q)=0 v(xarr.xr1.xc7.q)=0 v(xarr.xr1.xc6.q)=0 v(xarr.xr1.xc5.q)=0 v(xarr.xr1.xc4.q)=0 v(xarr.xr1.xc3.q)=0 v(xarr.xr1.xc2.q)=0 v(xarr.xr1.xc1.q)=0 v(xarr.xr1.xc0.q)=0
+.ic v(xarr.xr2.xc15.q)=0 v(xarr.xr2.xc14.q)=0 v(xarr.xr2.xc13.q)=0 v(xarr.xr2.xc12.q)=0 v(xarr.xr2.xc11.q)=0 v(xarr.xr2.xc10.q)=0 v(xarr.xr2.xc9.q)=0 v(xarr.xr2.xc8.q)=0 v(xarr.xr2.xc7.q)=0 v(xarr.xr2.xc6.q)=0 v(xarr.xr2.xc5.q)=0 v(xarr.xr2.xc4.q)=0 v(xarr.xr2.xc3.q)=0 v(xarr.xr2.xc2.q)=0 v(xarr.xr2.xc1.q)=0 v(xarr.xr2.xc0.q)=0
+.ic v(xarr.xr3.xc15.q)=0 v(xarr.xr3.xc14.q)=0 v(xarr.xr3.xc13.q)=0 v(xarr.xr3.xc12.q)=0 v(xarr.xr3.xc11.q)=0 v(xarr.xr3.xc10.q)=0 v(xarr.xr3.xc9.q)=0 v(xarr.xr3.xc8.q)=0 v(xarr.xr3.xc7.q)=0 v(xarr.xr3.xc6.q)=0 v(xarr.xr3.xc5.q)=0 v(xarr.xr3.xc4.q)=0 v(xarr.xr3.xc3.q)=0 v(xarr.xr3.xc2.q)=0 v(xarr.xr3.xc1.q)=0 v(xarr.xr3.xc0.q)=0
+.ic v(xarr.xr4.xc15.q)=0 v(xarr.xr4.xc14.q)=0 v(xarr.xr4.xc13.q)=0 v(xarr.xr4.xc12.q)=0 v(xarr.xr4.xc11.q)=0 v(xarr.xr4.xc10.q)=0 v(xarr.xr4.xc9.q)=0 v(xarr.xr4.xc8.q)=0 v(xarr.xr4.xc7.q)=0 v(xarr.xr4.xc6.q)=0 v(xarr.xr4.xc5.q)=0 v(xarr.xr4.xc4.q)=0 v(xarr.xr4.xc3.q)=0 v(xarr.xr4.xc2.q)=0 v(xarr.xr4.xc1.q)=0 v(xarr.xr4.xc0.q)=0
+.ic v(xarr.xr5.xc15.q)=0 v(xarr.xr5.xc14.q)=0 v(xarr.xr5.xc13.q)=0 v(xarr.xr5.xc12.q)=0 v(xarr.xr5.xc11.q)=0 v(xarr.xr5.xc10.q)=0 v(xarr.xr5.xc9.q)=0 v(xarr.xr5.xc8.q)=0 v(xarr.xr5.xc7.q)=0 v(xarr.xr5.xc6.q)=0 v(xarr.xr5.xc5.q)=0 v(xarr.xr5.xc4.q)=0 v(xarr.xr5.xc3.q)=0 v(xarr.xr5.xc2.q)=0 v(xarr.xr5.xc1.q)=0 v(xarr.xr5.xc0.q)=0
+.ic v(xarr.xr6.xc15.q)=0 v(xarr.xr6.xc14.q)=0 v(xarr.xr6.xc13.q)=0 v(xarr.xr6.xc12.q)=0 v(xarr.xr6.xc11.q)=0 v(xarr.xr6.xc10.q)=0 v(xarr.xr6.xc9.q)=0 v(xarr.xr6.xc8.q)=0 v(xarr.xr6.xc7.q)=0 v(xarr.xr6.xc6.q)=0 v(xarr.xr6.xc5.q)=0 v(xarr.xr6.xc4.q)=0 v(xarr.xr6.xc3.q)=0 v(xarr.xr6.xc2.q)=0 v(xarr.xr6.xc1.q)=0 v(xarr.xr6.xc0.q)=0
+.ic v(xarr.xr7.xc15.q)=0 v(xarr.xr7.xc14.q)=0 v(xarr.xr7.xc13.q)=0 v(xarr.xr7.xc12.q)=0 v(xarr.xr7.xc11.q)=0 v(xarr.xr7.xc10.q)=0 v(xarr.xr7.xc9.q)=0 v(xarr.xr7.xc8.q)=0 v(xarr.xr7.xc7.q)=0 v(xarr.xr7.xc6.q)=0 v(xarr.xr7.xc5.q)=0 v(xarr.xr7.xc4.q)=0 v(xarr.xr7.xc3.q)=0 v(xarr.xr7.xc2.q)=0 v(xarr.xr7.xc1.q)=0 v(xarr.xr7.xc0.q)=0
+.ic v(xarr.xr8.xc15.q)=0 v(xarr.xr8.xc14.q)=0 v(xarr.xr8.xc13.q)=0 v(xarr.xr8.xc12.q)=0 v(xarr.xr8.xc11.q)=0 v(xarr.xr8.xc10.q)=0 v(xarr.xr8.xc9.q)=0 v(xarr.xr8.xc8.q)=0 v(xarr.xr8.xc7.q)=0 v(xarr.xr8.xc6.q)=0 v(xarr.xr8.xc5.q)=0 v(xarr.xr8.xc4.q)=0 v(xarr.xr8.xc3.q)=0 v(xarr.xr8.xc2.q)=0 v(xarr.xr8.xc1.q)=0 v(xarr.xr8.xc0.q)=0
+.ic v(xarr.xr9.xc15.q)=0 v(xarr.xr9.xc14.q)=0 v(xarr.xr9.xc13.q)=0 v(xarr.xr9.xc12.q)=0 v(xarr.xr9.xc11.q)=0 v(xarr.xr9.xc10.q)=0 v(xarr.xr9.xc9.q)=0 v(xarr.xr9.xc8.q)=0 v(xarr.xr9.xc7.q)=0 v(xarr.xr9.xc6.q)=0 v(xarr.xr9.xc5.q)=0 v(xarr.xr9.xc4.q)=0 v(xarr.xr9.xc3.q)=0 v(xarr.xr9.xc2.q)=0 v(xarr.xr9.xc1.q)=0 v(xarr.xr9.xc0.q)=0
+.ic v(xarr.xr10.xc15.q)=0 v(xarr.xr10.xc14.q)=0 v(xarr.xr10.xc13.q)=0 v(xarr.xr10.xc12.q)=0 v(xarr.xr10.xc11.q)=0 v(xarr.xr10.xc10.q)=0 v(xarr.xr10.xc9.q)=0 v(xarr.xr10.xc8.q)=0 v(xarr.xr10.xc7.q)=0 v(xarr.xr10.xc6.q)=0 v(xarr.xr10.xc5.q)=0 v(xarr.xr10.xc4.q)=0 v(xarr.xr10.xc3.q)=0 v(xarr.xr10.xc2.q)=0 v(xarr.xr10.xc1.q)=0 v(xarr.xr10.xc0.q)=0
+.ic v(xarr.xr11.xc15.q)=0 v(xarr.xr11.xc14.q)=0 v(xarr.xr11.xc13.q)=0 v(xarr.xr11.xc12.q)=0 v(xarr.xr11.xc11.q)=0 v(xarr.xr11.xc10.q)=0 v(xarr.xr11.xc9.q)=0 v(xarr.xr11.xc8.q)=0 v(xarr.xr11.xc7.q)=0 v(xarr.xr11.xc6.q)=0 v(xarr.xr11.xc5.q)=0 v(xarr.xr11.xc4.q)=0 v(xarr.xr11.xc3.q)=0 v(xarr.xr11.xc2.q)=0 v(xarr.xr11.xc1.q)=0 v(xarr.xr11.xc0.q)=0
+.ic v(xarr.xr12.xc15.q)=0 v(xarr.xr12.xc14.q)=0 v(xarr.xr12.xc13.q)=0 v(xarr.xr12.xc12.q)=0 v(xarr.xr12.xc11.q)=0 v(xarr.xr12.xc10.q)=0 v(xarr.xr12.xc9.q)=0 v(xarr.xr12.xc8.q)=0 v(xarr.xr12.xc7.q)=0 v(xarr.xr12.xc6.q)=0 v(xarr.xr12.xc5.q)=0 v(xarr.xr12.xc4.q)=0 v(xarr.xr12.xc3.q)=0 v(xarr.xr12.xc2.q)=0 v(xarr.xr12.xc1.q)=0 v(xarr.xr12.xc0.q)=0
+.ic v(xarr.xr13.xc15.q)=0 v(xarr.xr13.xc14.q)=0 v(xarr.xr13.xc13.q)=0 v(xarr.xr13.xc12.q)=0 v(xarr.xr13.xc11.q)=0 v(xarr.xr13.xc10.q)=0 v(xarr.xr13.xc9.q)=0 v(xarr.xr13.xc8.q)=0 v(xarr.xr13.xc7.q)=0 v(xarr.xr13.xc6.q)=0 v(xarr.xr13.xc5.q)=0 v(xarr.xr13.xc4.q)=0 v(xarr.xr13.xc3.q)=0 v(xarr.xr13.xc2.q)=0 v(xarr.xr13.xc1.q)=0 v(xarr.xr13.xc0.q)=0
+.ic v(xarr.xr14.xc15.q)=0 v(xarr.xr14.xc14.q)=0 v(xarr.xr14.xc13.q)=0 v(xarr.xr14.xc12.q)=0 v(xarr.xr14.xc11.q)=0 v(xarr.xr14.xc10.q)=0 v(xarr.xr14.xc9.q)=0 v(xarr.xr14.xc8.q)=0 v(xarr.xr14.xc7.q)=0 v(xarr.xr14.xc6.q)=0 v(xarr.xr14.xc5.q)=0 v(xarr.xr14.xc4.q)=0 v(xarr.xr14.xc3.q)=0 v(xarr.xr14.xc2.q)=0 v(xarr.xr14.xc1.q)=0 v(xarr.xr14.xc0.q)=0
+.ic v(xarr.xr15.xc15.q)=0 v(xarr.xr15.xc14.q)=0 v(xarr.xr15.xc13.q)=0 v(xarr.xr15.xc12.q)=0 v(xarr.xr15.xc11.q)=0 v(xarr.xr15.xc10.q)=0 v(xarr.xr15.xc9.q)=0 v(xarr.xr15.xc8.q)=0 v(xarr.xr15.xc7.q)=0 v(xarr.xr15.xc6.q)=0 v(xarr.xr15.xc5.q)=0 v(xarr.xr15.xc4.q)=0 v(xarr.xr15.xc3.q)=0 v(xarr.xr15.xc2.q)=0 v(xarr.xr15.xc1.q)=0 v(xarr.xr15.xc0.q)=0
+.ic v(xarr.xr16.xc15.q)={pcq} v(xarr.xr16.xc14.q)={pcq} v(xarr.xr16.xc13.q)={pcq} v(xarr.xr16.xc12.q)={pcq} v(xarr.xr16.xc11.q)={pcq} v(xarr.xr16.xc10.q)={pcq} v(xarr.xr16.xc9.q)={pcq} v(xarr.xr16.xc8.q)={pcq} v(xarr.xr16.xc7.q)={pcq} v(xarr.xr16.xc6.q)={pcq} v(xarr.xr16.xc5.q)={pcq} v(xarr.xr16.xc4.q)={pcq} v(xarr.xr16.xc3.q)={pcq} v(xarr.xr16.xc2.q)={pcq} v(xarr.xr16.xc1.q)={pcq} v(xarr.xr16.xc0.q)={pcq}
 
 * Hints for the operating point: from zero, Newton fails on the string and the OTA and gmin
 * stepping then costs about 10 s a run.
@@ -117,8 +118,8 @@ Xfl fl ibn2 0 sk_regfloor
 + v(xreg.xstr.t15)={prail*rt15}
 
 * SAVED VECTORS
-* The loops over the cells look vectors up by name: with every node of the PSP devices
-* saved (about 12,600) each state costs 6 s of lookups, with these about 0.2 s.
+* The cell checks look vectors up by name: with every node of the PSP devices saved
+* (about 12,600) each state costs 6 s of lookups, with these about 0.2 s.
 .save v(vrail) v(vdd) v(ceil) i(vdd) i(vam) i(vdb) i(vdo) i(vm15c) i(vb15c) i(vm15f) i(vb15f)
 + i(vm0c) i(vb0c) i(vbl7) i(vbl2) i(vst) i(vfl) v(xreg.xbias.nb) v(xreg.xbias.rt) v(xreg.ibp)
 + v(xreg.ibn) v(xreg.g) v(xreg.xota.tail) v(xreg.xota.d1) v(lkb_reg)
@@ -232,12 +233,10 @@ foreach code 15 7 0
     if $run = 0
       alterparam pbleed = 0
       alterparam pcq = 0
-      alterparam pcqb = $vnv
       set tstop = 16u
     else
       alterparam pbleed = 1
       alterparam pcq = $vnv
-      alterparam pcqb = 0
       set tstop = 8u
     end
     reset
@@ -273,27 +272,15 @@ foreach code 15 7 0
         let kmax = length(kt) - 1
         let k = (k + kmax - abs(k - kmax))/2
         let vend = v(vrail)[k]
-        let dmin = 10
-        foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-          foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-            set nq = "xarr.xr{$r}.xc{$c}.q"
-            set nqb = "xarr.xr{$r}.xc{$c}.qb"
-            let s = (v($nqb)[k] - v($nq)[k])/vend
-            let dmin = (dmin + s - abs(dmin - s))/2
-          end
-        end
-        let at1 = 0
-        let at0 = 0
-        let qmin = 10
-        foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-          set nq = "xarr.xr16.xc{$c}.q"
-          set nqb = "xarr.xr16.xc{$c}.qb"
-          let s = (v($nq)[k] - v($nqb)[k])/vend
-          let at1 = at1 + (s ge 0.5)
-          let at0 = at0 + (s le -0.5)
-          let q = v($nq)[k]
-          let qmin = (qmin + q - abs(qmin - q))/2
-        end
+        compose q values v(xarr.xr0.xc0.q)[k] v(xarr.xr0.xc1.q)[k] v(xarr.xr0.xc2.q)[k] v(xarr.xr0.xc3.q)[k] v(xarr.xr0.xc4.q)[k] v(xarr.xr0.xc5.q)[k] v(xarr.xr0.xc6.q)[k] v(xarr.xr0.xc7.q)[k] v(xarr.xr0.xc8.q)[k] v(xarr.xr0.xc9.q)[k] v(xarr.xr0.xc10.q)[k] v(xarr.xr0.xc11.q)[k] v(xarr.xr0.xc12.q)[k] v(xarr.xr0.xc13.q)[k] v(xarr.xr0.xc14.q)[k] v(xarr.xr0.xc15.q)[k] v(xarr.xr1.xc0.q)[k] v(xarr.xr1.xc1.q)[k] v(xarr.xr1.xc2.q)[k] v(xarr.xr1.xc3.q)[k] v(xarr.xr1.xc4.q)[k] v(xarr.xr1.xc5.q)[k] v(xarr.xr1.xc6.q)[k] v(xarr.xr1.xc7.q)[k] v(xarr.xr1.xc8.q)[k] v(xarr.xr1.xc9.q)[k] v(xarr.xr1.xc10.q)[k] v(xarr.xr1.xc11.q)[k] v(xarr.xr1.xc12.q)[k] v(xarr.xr1.xc13.q)[k] v(xarr.xr1.xc14.q)[k] v(xarr.xr1.xc15.q)[k] v(xarr.xr2.xc0.q)[k] v(xarr.xr2.xc1.q)[k] v(xarr.xr2.xc2.q)[k] v(xarr.xr2.xc3.q)[k] v(xarr.xr2.xc4.q)[k] v(xarr.xr2.xc5.q)[k] v(xarr.xr2.xc6.q)[k] v(xarr.xr2.xc7.q)[k] v(xarr.xr2.xc8.q)[k] v(xarr.xr2.xc9.q)[k] v(xarr.xr2.xc10.q)[k] v(xarr.xr2.xc11.q)[k] v(xarr.xr2.xc12.q)[k] v(xarr.xr2.xc13.q)[k] v(xarr.xr2.xc14.q)[k] v(xarr.xr2.xc15.q)[k] v(xarr.xr3.xc0.q)[k] v(xarr.xr3.xc1.q)[k] v(xarr.xr3.xc2.q)[k] v(xarr.xr3.xc3.q)[k] v(xarr.xr3.xc4.q)[k] v(xarr.xr3.xc5.q)[k] v(xarr.xr3.xc6.q)[k] v(xarr.xr3.xc7.q)[k] v(xarr.xr3.xc8.q)[k] v(xarr.xr3.xc9.q)[k] v(xarr.xr3.xc10.q)[k] v(xarr.xr3.xc11.q)[k] v(xarr.xr3.xc12.q)[k] v(xarr.xr3.xc13.q)[k] v(xarr.xr3.xc14.q)[k] v(xarr.xr3.xc15.q)[k] v(xarr.xr4.xc0.q)[k] v(xarr.xr4.xc1.q)[k] v(xarr.xr4.xc2.q)[k] v(xarr.xr4.xc3.q)[k] v(xarr.xr4.xc4.q)[k] v(xarr.xr4.xc5.q)[k] v(xarr.xr4.xc6.q)[k] v(xarr.xr4.xc7.q)[k] v(xarr.xr4.xc8.q)[k] v(xarr.xr4.xc9.q)[k] v(xarr.xr4.xc10.q)[k] v(xarr.xr4.xc11.q)[k] v(xarr.xr4.xc12.q)[k] v(xarr.xr4.xc13.q)[k] v(xarr.xr4.xc14.q)[k] v(xarr.xr4.xc15.q)[k] v(xarr.xr5.xc0.q)[k] v(xarr.xr5.xc1.q)[k] v(xarr.xr5.xc2.q)[k] v(xarr.xr5.xc3.q)[k] v(xarr.xr5.xc4.q)[k] v(xarr.xr5.xc5.q)[k] v(xarr.xr5.xc6.q)[k] v(xarr.xr5.xc7.q)[k] v(xarr.xr5.xc8.q)[k] v(xarr.xr5.xc9.q)[k] v(xarr.xr5.xc10.q)[k] v(xarr.xr5.xc11.q)[k] v(xarr.xr5.xc12.q)[k] v(xarr.xr5.xc13.q)[k] v(xarr.xr5.xc14.q)[k] v(xarr.xr5.xc15.q)[k] v(xarr.xr6.xc0.q)[k] v(xarr.xr6.xc1.q)[k] v(xarr.xr6.xc2.q)[k] v(xarr.xr6.xc3.q)[k] v(xarr.xr6.xc4.q)[k] v(xarr.xr6.xc5.q)[k] v(xarr.xr6.xc6.q)[k] v(xarr.xr6.xc7.q)[k] v(xarr.xr6.xc8.q)[k] v(xarr.xr6.xc9.q)[k] v(xarr.xr6.xc10.q)[k] v(xarr.xr6.xc11.q)[k] v(xarr.xr6.xc12.q)[k] v(xarr.xr6.xc13.q)[k] v(xarr.xr6.xc14.q)[k] v(xarr.xr6.xc15.q)[k] v(xarr.xr7.xc0.q)[k] v(xarr.xr7.xc1.q)[k] v(xarr.xr7.xc2.q)[k] v(xarr.xr7.xc3.q)[k] v(xarr.xr7.xc4.q)[k] v(xarr.xr7.xc5.q)[k] v(xarr.xr7.xc6.q)[k] v(xarr.xr7.xc7.q)[k] v(xarr.xr7.xc8.q)[k] v(xarr.xr7.xc9.q)[k] v(xarr.xr7.xc10.q)[k] v(xarr.xr7.xc11.q)[k] v(xarr.xr7.xc12.q)[k] v(xarr.xr7.xc13.q)[k] v(xarr.xr7.xc14.q)[k] v(xarr.xr7.xc15.q)[k] v(xarr.xr8.xc0.q)[k] v(xarr.xr8.xc1.q)[k] v(xarr.xr8.xc2.q)[k] v(xarr.xr8.xc3.q)[k] v(xarr.xr8.xc4.q)[k] v(xarr.xr8.xc5.q)[k] v(xarr.xr8.xc6.q)[k] v(xarr.xr8.xc7.q)[k] v(xarr.xr8.xc8.q)[k] v(xarr.xr8.xc9.q)[k] v(xarr.xr8.xc10.q)[k] v(xarr.xr8.xc11.q)[k] v(xarr.xr8.xc12.q)[k] v(xarr.xr8.xc13.q)[k] v(xarr.xr8.xc14.q)[k] v(xarr.xr8.xc15.q)[k] v(xarr.xr9.xc0.q)[k] v(xarr.xr9.xc1.q)[k] v(xarr.xr9.xc2.q)[k] v(xarr.xr9.xc3.q)[k] v(xarr.xr9.xc4.q)[k] v(xarr.xr9.xc5.q)[k] v(xarr.xr9.xc6.q)[k] v(xarr.xr9.xc7.q)[k] v(xarr.xr9.xc8.q)[k] v(xarr.xr9.xc9.q)[k] v(xarr.xr9.xc10.q)[k] v(xarr.xr9.xc11.q)[k] v(xarr.xr9.xc12.q)[k] v(xarr.xr9.xc13.q)[k] v(xarr.xr9.xc14.q)[k] v(xarr.xr9.xc15.q)[k] v(xarr.xr10.xc0.q)[k] v(xarr.xr10.xc1.q)[k] v(xarr.xr10.xc2.q)[k] v(xarr.xr10.xc3.q)[k] v(xarr.xr10.xc4.q)[k] v(xarr.xr10.xc5.q)[k] v(xarr.xr10.xc6.q)[k] v(xarr.xr10.xc7.q)[k] v(xarr.xr10.xc8.q)[k] v(xarr.xr10.xc9.q)[k] v(xarr.xr10.xc10.q)[k] v(xarr.xr10.xc11.q)[k] v(xarr.xr10.xc12.q)[k] v(xarr.xr10.xc13.q)[k] v(xarr.xr10.xc14.q)[k] v(xarr.xr10.xc15.q)[k] v(xarr.xr11.xc0.q)[k] v(xarr.xr11.xc1.q)[k] v(xarr.xr11.xc2.q)[k] v(xarr.xr11.xc3.q)[k] v(xarr.xr11.xc4.q)[k] v(xarr.xr11.xc5.q)[k] v(xarr.xr11.xc6.q)[k] v(xarr.xr11.xc7.q)[k] v(xarr.xr11.xc8.q)[k] v(xarr.xr11.xc9.q)[k] v(xarr.xr11.xc10.q)[k] v(xarr.xr11.xc11.q)[k] v(xarr.xr11.xc12.q)[k] v(xarr.xr11.xc13.q)[k] v(xarr.xr11.xc14.q)[k] v(xarr.xr11.xc15.q)[k] v(xarr.xr12.xc0.q)[k] v(xarr.xr12.xc1.q)[k] v(xarr.xr12.xc2.q)[k] v(xarr.xr12.xc3.q)[k] v(xarr.xr12.xc4.q)[k] v(xarr.xr12.xc5.q)[k] v(xarr.xr12.xc6.q)[k] v(xarr.xr12.xc7.q)[k] v(xarr.xr12.xc8.q)[k] v(xarr.xr12.xc9.q)[k] v(xarr.xr12.xc10.q)[k] v(xarr.xr12.xc11.q)[k] v(xarr.xr12.xc12.q)[k] v(xarr.xr12.xc13.q)[k] v(xarr.xr12.xc14.q)[k] v(xarr.xr12.xc15.q)[k] v(xarr.xr13.xc0.q)[k] v(xarr.xr13.xc1.q)[k] v(xarr.xr13.xc2.q)[k] v(xarr.xr13.xc3.q)[k] v(xarr.xr13.xc4.q)[k] v(xarr.xr13.xc5.q)[k] v(xarr.xr13.xc6.q)[k] v(xarr.xr13.xc7.q)[k] v(xarr.xr13.xc8.q)[k] v(xarr.xr13.xc9.q)[k] v(xarr.xr13.xc10.q)[k] v(xarr.xr13.xc11.q)[k] v(xarr.xr13.xc12.q)[k] v(xarr.xr13.xc13.q)[k] v(xarr.xr13.xc14.q)[k] v(xarr.xr13.xc15.q)[k] v(xarr.xr14.xc0.q)[k] v(xarr.xr14.xc1.q)[k] v(xarr.xr14.xc2.q)[k] v(xarr.xr14.xc3.q)[k] v(xarr.xr14.xc4.q)[k] v(xarr.xr14.xc5.q)[k] v(xarr.xr14.xc6.q)[k] v(xarr.xr14.xc7.q)[k] v(xarr.xr14.xc8.q)[k] v(xarr.xr14.xc9.q)[k] v(xarr.xr14.xc10.q)[k] v(xarr.xr14.xc11.q)[k] v(xarr.xr14.xc12.q)[k] v(xarr.xr14.xc13.q)[k] v(xarr.xr14.xc14.q)[k] v(xarr.xr14.xc15.q)[k] v(xarr.xr15.xc0.q)[k] v(xarr.xr15.xc1.q)[k] v(xarr.xr15.xc2.q)[k] v(xarr.xr15.xc3.q)[k] v(xarr.xr15.xc4.q)[k] v(xarr.xr15.xc5.q)[k] v(xarr.xr15.xc6.q)[k] v(xarr.xr15.xc7.q)[k] v(xarr.xr15.xc8.q)[k] v(xarr.xr15.xc9.q)[k] v(xarr.xr15.xc10.q)[k] v(xarr.xr15.xc11.q)[k] v(xarr.xr15.xc12.q)[k] v(xarr.xr15.xc13.q)[k] v(xarr.xr15.xc14.q)[k] v(xarr.xr15.xc15.q)[k]
+        compose qb values v(xarr.xr0.xc0.qb)[k] v(xarr.xr0.xc1.qb)[k] v(xarr.xr0.xc2.qb)[k] v(xarr.xr0.xc3.qb)[k] v(xarr.xr0.xc4.qb)[k] v(xarr.xr0.xc5.qb)[k] v(xarr.xr0.xc6.qb)[k] v(xarr.xr0.xc7.qb)[k] v(xarr.xr0.xc8.qb)[k] v(xarr.xr0.xc9.qb)[k] v(xarr.xr0.xc10.qb)[k] v(xarr.xr0.xc11.qb)[k] v(xarr.xr0.xc12.qb)[k] v(xarr.xr0.xc13.qb)[k] v(xarr.xr0.xc14.qb)[k] v(xarr.xr0.xc15.qb)[k] v(xarr.xr1.xc0.qb)[k] v(xarr.xr1.xc1.qb)[k] v(xarr.xr1.xc2.qb)[k] v(xarr.xr1.xc3.qb)[k] v(xarr.xr1.xc4.qb)[k] v(xarr.xr1.xc5.qb)[k] v(xarr.xr1.xc6.qb)[k] v(xarr.xr1.xc7.qb)[k] v(xarr.xr1.xc8.qb)[k] v(xarr.xr1.xc9.qb)[k] v(xarr.xr1.xc10.qb)[k] v(xarr.xr1.xc11.qb)[k] v(xarr.xr1.xc12.qb)[k] v(xarr.xr1.xc13.qb)[k] v(xarr.xr1.xc14.qb)[k] v(xarr.xr1.xc15.qb)[k] v(xarr.xr2.xc0.qb)[k] v(xarr.xr2.xc1.qb)[k] v(xarr.xr2.xc2.qb)[k] v(xarr.xr2.xc3.qb)[k] v(xarr.xr2.xc4.qb)[k] v(xarr.xr2.xc5.qb)[k] v(xarr.xr2.xc6.qb)[k] v(xarr.xr2.xc7.qb)[k] v(xarr.xr2.xc8.qb)[k] v(xarr.xr2.xc9.qb)[k] v(xarr.xr2.xc10.qb)[k] v(xarr.xr2.xc11.qb)[k] v(xarr.xr2.xc12.qb)[k] v(xarr.xr2.xc13.qb)[k] v(xarr.xr2.xc14.qb)[k] v(xarr.xr2.xc15.qb)[k] v(xarr.xr3.xc0.qb)[k] v(xarr.xr3.xc1.qb)[k] v(xarr.xr3.xc2.qb)[k] v(xarr.xr3.xc3.qb)[k] v(xarr.xr3.xc4.qb)[k] v(xarr.xr3.xc5.qb)[k] v(xarr.xr3.xc6.qb)[k] v(xarr.xr3.xc7.qb)[k] v(xarr.xr3.xc8.qb)[k] v(xarr.xr3.xc9.qb)[k] v(xarr.xr3.xc10.qb)[k] v(xarr.xr3.xc11.qb)[k] v(xarr.xr3.xc12.qb)[k] v(xarr.xr3.xc13.qb)[k] v(xarr.xr3.xc14.qb)[k] v(xarr.xr3.xc15.qb)[k] v(xarr.xr4.xc0.qb)[k] v(xarr.xr4.xc1.qb)[k] v(xarr.xr4.xc2.qb)[k] v(xarr.xr4.xc3.qb)[k] v(xarr.xr4.xc4.qb)[k] v(xarr.xr4.xc5.qb)[k] v(xarr.xr4.xc6.qb)[k] v(xarr.xr4.xc7.qb)[k] v(xarr.xr4.xc8.qb)[k] v(xarr.xr4.xc9.qb)[k] v(xarr.xr4.xc10.qb)[k] v(xarr.xr4.xc11.qb)[k] v(xarr.xr4.xc12.qb)[k] v(xarr.xr4.xc13.qb)[k] v(xarr.xr4.xc14.qb)[k] v(xarr.xr4.xc15.qb)[k] v(xarr.xr5.xc0.qb)[k] v(xarr.xr5.xc1.qb)[k] v(xarr.xr5.xc2.qb)[k] v(xarr.xr5.xc3.qb)[k] v(xarr.xr5.xc4.qb)[k] v(xarr.xr5.xc5.qb)[k] v(xarr.xr5.xc6.qb)[k] v(xarr.xr5.xc7.qb)[k] v(xarr.xr5.xc8.qb)[k] v(xarr.xr5.xc9.qb)[k] v(xarr.xr5.xc10.qb)[k] v(xarr.xr5.xc11.qb)[k] v(xarr.xr5.xc12.qb)[k] v(xarr.xr5.xc13.qb)[k] v(xarr.xr5.xc14.qb)[k] v(xarr.xr5.xc15.qb)[k] v(xarr.xr6.xc0.qb)[k] v(xarr.xr6.xc1.qb)[k] v(xarr.xr6.xc2.qb)[k] v(xarr.xr6.xc3.qb)[k] v(xarr.xr6.xc4.qb)[k] v(xarr.xr6.xc5.qb)[k] v(xarr.xr6.xc6.qb)[k] v(xarr.xr6.xc7.qb)[k] v(xarr.xr6.xc8.qb)[k] v(xarr.xr6.xc9.qb)[k] v(xarr.xr6.xc10.qb)[k] v(xarr.xr6.xc11.qb)[k] v(xarr.xr6.xc12.qb)[k] v(xarr.xr6.xc13.qb)[k] v(xarr.xr6.xc14.qb)[k] v(xarr.xr6.xc15.qb)[k] v(xarr.xr7.xc0.qb)[k] v(xarr.xr7.xc1.qb)[k] v(xarr.xr7.xc2.qb)[k] v(xarr.xr7.xc3.qb)[k] v(xarr.xr7.xc4.qb)[k] v(xarr.xr7.xc5.qb)[k] v(xarr.xr7.xc6.qb)[k] v(xarr.xr7.xc7.qb)[k] v(xarr.xr7.xc8.qb)[k] v(xarr.xr7.xc9.qb)[k] v(xarr.xr7.xc10.qb)[k] v(xarr.xr7.xc11.qb)[k] v(xarr.xr7.xc12.qb)[k] v(xarr.xr7.xc13.qb)[k] v(xarr.xr7.xc14.qb)[k] v(xarr.xr7.xc15.qb)[k] v(xarr.xr8.xc0.qb)[k] v(xarr.xr8.xc1.qb)[k] v(xarr.xr8.xc2.qb)[k] v(xarr.xr8.xc3.qb)[k] v(xarr.xr8.xc4.qb)[k] v(xarr.xr8.xc5.qb)[k] v(xarr.xr8.xc6.qb)[k] v(xarr.xr8.xc7.qb)[k] v(xarr.xr8.xc8.qb)[k] v(xarr.xr8.xc9.qb)[k] v(xarr.xr8.xc10.qb)[k] v(xarr.xr8.xc11.qb)[k] v(xarr.xr8.xc12.qb)[k] v(xarr.xr8.xc13.qb)[k] v(xarr.xr8.xc14.qb)[k] v(xarr.xr8.xc15.qb)[k] v(xarr.xr9.xc0.qb)[k] v(xarr.xr9.xc1.qb)[k] v(xarr.xr9.xc2.qb)[k] v(xarr.xr9.xc3.qb)[k] v(xarr.xr9.xc4.qb)[k] v(xarr.xr9.xc5.qb)[k] v(xarr.xr9.xc6.qb)[k] v(xarr.xr9.xc7.qb)[k] v(xarr.xr9.xc8.qb)[k] v(xarr.xr9.xc9.qb)[k] v(xarr.xr9.xc10.qb)[k] v(xarr.xr9.xc11.qb)[k] v(xarr.xr9.xc12.qb)[k] v(xarr.xr9.xc13.qb)[k] v(xarr.xr9.xc14.qb)[k] v(xarr.xr9.xc15.qb)[k] v(xarr.xr10.xc0.qb)[k] v(xarr.xr10.xc1.qb)[k] v(xarr.xr10.xc2.qb)[k] v(xarr.xr10.xc3.qb)[k] v(xarr.xr10.xc4.qb)[k] v(xarr.xr10.xc5.qb)[k] v(xarr.xr10.xc6.qb)[k] v(xarr.xr10.xc7.qb)[k] v(xarr.xr10.xc8.qb)[k] v(xarr.xr10.xc9.qb)[k] v(xarr.xr10.xc10.qb)[k] v(xarr.xr10.xc11.qb)[k] v(xarr.xr10.xc12.qb)[k] v(xarr.xr10.xc13.qb)[k] v(xarr.xr10.xc14.qb)[k] v(xarr.xr10.xc15.qb)[k] v(xarr.xr11.xc0.qb)[k] v(xarr.xr11.xc1.qb)[k] v(xarr.xr11.xc2.qb)[k] v(xarr.xr11.xc3.qb)[k] v(xarr.xr11.xc4.qb)[k] v(xarr.xr11.xc5.qb)[k] v(xarr.xr11.xc6.qb)[k] v(xarr.xr11.xc7.qb)[k] v(xarr.xr11.xc8.qb)[k] v(xarr.xr11.xc9.qb)[k] v(xarr.xr11.xc10.qb)[k] v(xarr.xr11.xc11.qb)[k] v(xarr.xr11.xc12.qb)[k] v(xarr.xr11.xc13.qb)[k] v(xarr.xr11.xc14.qb)[k] v(xarr.xr11.xc15.qb)[k] v(xarr.xr12.xc0.qb)[k] v(xarr.xr12.xc1.qb)[k] v(xarr.xr12.xc2.qb)[k] v(xarr.xr12.xc3.qb)[k] v(xarr.xr12.xc4.qb)[k] v(xarr.xr12.xc5.qb)[k] v(xarr.xr12.xc6.qb)[k] v(xarr.xr12.xc7.qb)[k] v(xarr.xr12.xc8.qb)[k] v(xarr.xr12.xc9.qb)[k] v(xarr.xr12.xc10.qb)[k] v(xarr.xr12.xc11.qb)[k] v(xarr.xr12.xc12.qb)[k] v(xarr.xr12.xc13.qb)[k] v(xarr.xr12.xc14.qb)[k] v(xarr.xr12.xc15.qb)[k] v(xarr.xr13.xc0.qb)[k] v(xarr.xr13.xc1.qb)[k] v(xarr.xr13.xc2.qb)[k] v(xarr.xr13.xc3.qb)[k] v(xarr.xr13.xc4.qb)[k] v(xarr.xr13.xc5.qb)[k] v(xarr.xr13.xc6.qb)[k] v(xarr.xr13.xc7.qb)[k] v(xarr.xr13.xc8.qb)[k] v(xarr.xr13.xc9.qb)[k] v(xarr.xr13.xc10.qb)[k] v(xarr.xr13.xc11.qb)[k] v(xarr.xr13.xc12.qb)[k] v(xarr.xr13.xc13.qb)[k] v(xarr.xr13.xc14.qb)[k] v(xarr.xr13.xc15.qb)[k] v(xarr.xr14.xc0.qb)[k] v(xarr.xr14.xc1.qb)[k] v(xarr.xr14.xc2.qb)[k] v(xarr.xr14.xc3.qb)[k] v(xarr.xr14.xc4.qb)[k] v(xarr.xr14.xc5.qb)[k] v(xarr.xr14.xc6.qb)[k] v(xarr.xr14.xc7.qb)[k] v(xarr.xr14.xc8.qb)[k] v(xarr.xr14.xc9.qb)[k] v(xarr.xr14.xc10.qb)[k] v(xarr.xr14.xc11.qb)[k] v(xarr.xr14.xc12.qb)[k] v(xarr.xr14.xc13.qb)[k] v(xarr.xr14.xc14.qb)[k] v(xarr.xr14.xc15.qb)[k] v(xarr.xr15.xc0.qb)[k] v(xarr.xr15.xc1.qb)[k] v(xarr.xr15.xc2.qb)[k] v(xarr.xr15.xc3.qb)[k] v(xarr.xr15.xc4.qb)[k] v(xarr.xr15.xc5.qb)[k] v(xarr.xr15.xc6.qb)[k] v(xarr.xr15.xc7.qb)[k] v(xarr.xr15.xc8.qb)[k] v(xarr.xr15.xc9.qb)[k] v(xarr.xr15.xc10.qb)[k] v(xarr.xr15.xc11.qb)[k] v(xarr.xr15.xc12.qb)[k] v(xarr.xr15.xc13.qb)[k] v(xarr.xr15.xc14.qb)[k] v(xarr.xr15.xc15.qb)[k]
+        compose cq values v(xarr.xr16.xc0.q)[k] v(xarr.xr16.xc1.q)[k] v(xarr.xr16.xc2.q)[k] v(xarr.xr16.xc3.q)[k] v(xarr.xr16.xc4.q)[k] v(xarr.xr16.xc5.q)[k] v(xarr.xr16.xc6.q)[k] v(xarr.xr16.xc7.q)[k] v(xarr.xr16.xc8.q)[k] v(xarr.xr16.xc9.q)[k] v(xarr.xr16.xc10.q)[k] v(xarr.xr16.xc11.q)[k] v(xarr.xr16.xc12.q)[k] v(xarr.xr16.xc13.q)[k] v(xarr.xr16.xc14.q)[k] v(xarr.xr16.xc15.q)[k]
+        compose cqb values v(xarr.xr16.xc0.qb)[k] v(xarr.xr16.xc1.qb)[k] v(xarr.xr16.xc2.qb)[k] v(xarr.xr16.xc3.qb)[k] v(xarr.xr16.xc4.qb)[k] v(xarr.xr16.xc5.qb)[k] v(xarr.xr16.xc6.qb)[k] v(xarr.xr16.xc7.qb)[k] v(xarr.xr16.xc8.qb)[k] v(xarr.xr16.xc9.qb)[k] v(xarr.xr16.xc10.qb)[k] v(xarr.xr16.xc11.qb)[k] v(xarr.xr16.xc12.qb)[k] v(xarr.xr16.xc13.qb)[k] v(xarr.xr16.xc14.qb)[k] v(xarr.xr16.xc15.qb)[k]
+        let dmin = vecmin((qb - q)/vend)
+        let sc = (cq - cqb)/vend
+        let at1 = mean(sc ge 0.5)*16
+        let at0 = mean(sc le -0.5)*16
+        let qmin = vecmin(cq)
         let ok = (dmin ge 0.5)*(drift_{$tag}_mv lt 0.5)
         if $state = 2
           let canary_q_{$tag}_mv = qmin*1000

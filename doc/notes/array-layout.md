@@ -4,12 +4,10 @@
 The core is drawn by one Magic Tcl script, layout/sk_array.tcl. It draws sk_cell8t and
 sk_canary8t once each from hand-placed rectangles and then places 17 rows of 16 cells in
 two loops. `make layout` runs it in batch and writes build/layout/sk_array.gds and .mag.
-It also writes build/layout/sk_array.spice, which is spice/sk_array.spice without the
-estimated wire loads (sk_rowwire and the LKB wire) followed by the two leaf cells. That
-netlist is the schematic for LVS and simulation in signoff/sk_array.toml, because the
-extraction supplies the wiring and the estimates would count it twice. The models
-configuration (signoff/sweepkeep.toml) still simulates the schematic core with the
-estimates (note "Extracted core in the macro benches").
+Its schematic for LVS and simulation is spice/sk_array.spice with the two leaf cells
+(build/netlist/sk_array.spice). The estimated wire loads that the schematic carried
+before the core was drawn are gone: the extraction supplies the wiring. Both
+configurations simulate the extracted core (note "Extracted core in the macro benches").
 
 ## The bit cell
 The cell is 5.42 um wide (the column pitch) and 2.88 um high, or 15.6 um2. The estimate

@@ -11,8 +11,10 @@ gate RWL) pulls RBL low when Q = 0. In retention the word lines are low and WBL,
 RBL are parked at 0 V.
 
 ## Wire loads
-Until the core is drawn, each row pitch (sk_rowwire) carries estimated wire loads for an
-assumed cell of 3.6 um along the word lines and 2.4 um along the bitlines. The gates and
+Before the core was drawn, each row pitch (sk_rowwire) carried estimated wire loads for an
+assumed cell of 3.6 um along the word lines and 2.4 um along the bitlines. They are gone:
+the benches now simulate the extracted core, whose word lines carry about 30 fF (note
+"Extracted core in the macro benches"). The gates and
 junctions of the cells' own devices are in their models and are not counted here.
 
 | net | load | estimate |

@@ -56,3 +56,9 @@ stops at 60.2 us, in the user writes, after a calibration that matched gear's. A
 sleep-entry change of sk_ctrl (note "Sleep entry: the rail starts two codes low at
 ss_cold") it stops at 65.3 us, again in the writes. So the function row stays open at
 sf_cold until the NaN's source is found.
+
+## Since then
+On the extracted core the damped trapezoidal deck stops at sf_cold in the VDD ramp, and
+with a corner every 5 ns in the ramp it stops at ss_cold at the first header pulse. The
+deck now integrates with gear at xtrtol 14 and runs to its end at every corner (note
+"Chip bench: the NaN stops").

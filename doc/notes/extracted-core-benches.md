@@ -1,11 +1,13 @@
-# Extracted core in the macro benches (open)
+# Extracted core in the macro benches
 
-The drawn sk_array is judged as extracted in its own configuration (signoff/sk_array.toml,
-bench iret). The macro's benches in signoff/sweepkeep.toml still simulate its schematic
-with the estimated wire loads of sk_rowwire.
+Both configurations simulate the drawn sk_array as Magic extracts it (capacitance only).
+signoff/sweepkeep.toml has a `[[cell]]` entry with sk_array's layout, so every macro
+bench runs the extracted core with the other blocks as schematics. The estimated wire
+loads of sk_rowwire that the schematic carried before the core was drawn are gone from
+spice/sk_array.spice.
 
-## What was run
-A private copy of the project gave the models configuration a `[[cell]]` entry with
+## First runs
+Before the switch, a private copy of the project gave the models configuration a `[[cell]]` entry with
 sk_array's layout, so that every bench simulated the flat netlist that Magic extracts
 (capacitance only, 10,855 capacitors). Design runs, `signoff sim signoff/sweepkeep.toml
 BENCH --corner C`, with sk_ctrl as it was before the park charged the cap to V(cal_code)
@@ -25,15 +27,15 @@ BENCH --corner C`, with sk_ctrl as it was before the park charged the cap to V(c
 The extracted word lines carry 30 fF against the 11.5 fF estimate, and the bitlines 9-16 fF
 against 8.2 fF (note "sk_array: the drawn core, first cut").
 
-## Why the switch waits
-- signoff maps a schematic net name onto the flat extracted netlist where a deck names it
-  through the drawn cell's own instance (`v(xarr.xr0.xc15.q)` becomes `xarr.xr0_xc15_q`,
-  as tb/iret.sp uses). It does not map a name through a level above it: read.sp's .ic of
-  `xdut.xarr.xr16.xc15.q` inside sk_macro was ignored ("IC on non-existent node"), and
-  the run voided. Those names can be written flat (`xdut.xarr.xr16_xc15_q`), which the
-  read runs above used.
-- The drv, reg, loop and deadrail decks build canary and cell net names in their control
-  scripts (`xarr.xr16.xc{$c}.q`) and read vectors such as `v(xarr.xr16.xc0.q)[last]`.
-  On the extracted netlist the deadrail run at ss_cold stopped with "RHS ... invalid" on
-  such a vector. Each deck needs its names written for the flat netlist, and each bench
-  then run again at every corner.
+## Net names in the decks
+signoff maps a schematic net name onto the flat extracted netlist where a deck names it
+through the drawn cell's own instance (`v(xarr.xr0.xc15.q)` becomes `xarr.xr0_xc15_q`). It
+does not map a name that a control script builds from variables (`xarr.xr16.xc{$c}.q`,
+which gave "RHS ... invalid"), nor a name through a level above sk_array. So:
+
+- drv, reg, loop and deadrail write every cell and canary net out once, literally, and
+  their loops walk those lists. They run on the schematic core too (`--schematic`).
+- read instantiates sk_macro and sets the cell states with `.ic` on the flat names
+  (`xdut.xarr.xr16_xc15_q`). It runs on the extracted core only: with `--schematic`
+  ngspice warns "IC on non-existent node" and signoff voids the run.
+- chip names no net inside sk_array and runs on either core.

@@ -18,5 +18,6 @@ transparent at t = 0 and need none. Rows that are read are written first anyway.
 
 **After.** The gear/KLU transient runs to the end (820 ns, about 4,600 time points); the
 idle reference current is the array's and canary row's own, not crowbar current.
-The `.ic` lines name the array's internal nodes (`xdut.xarr.xrR.xcC.q`): if the cell or
-row netlists rename Q, the deck must follow.
+The `.ic` lines name the cells by the flat nets of the extracted sk_array
+(`xdut.xarr.xrR_xcC_q`), because signoff maps no cell net through sk_macro (note
+"periph: the read bench"). If the cell or row netlists rename Q, the deck must follow.

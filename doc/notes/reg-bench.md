@@ -41,9 +41,10 @@ high and the data cells at 0, in three states:
 - cal0, calibration with the canaries at 0 (all flipped): bleed and big segment on with no
   sink load, the lightest load with the big segment on.
 
-Each run starts with the regulator enabled. Rail, cap, bias core and every cell are held
-at their state's values by .ic for the operating point and released at 0 s; the bias
-values are those the start-up run settled to, and the copies' sources are off. The runs
+Each run starts with the regulator enabled. Rail, cap, bias core and Q of every cell are
+held at their state's values by .ic for the operating point and released at 0 s; QB
+follows from Q. The bias values are those the start-up run settled to, and the copies'
+sources are off. The runs
 do not use uic: with uic the PSP devices start from their charge at 0 V on every
 terminal, whatever .ic says, so the cells and the bias lose their state in the first
 step. At each code one run is ret for 8 us and then, with BLEED_EN raised, cal0 for 8 us;
@@ -67,3 +68,47 @@ has moved by 0.5 mV or more in the last microsecond, where a data cell has lost 
 Below the canaries' trip (code 0 at every corner) a canary cannot hold 1. There cal1 still
 prints the rail it settles to and the count of canaries left at 1; a flipped canary draws
 nothing from its sink, so that run ends as cal0 with the flipped canaries.
+
+## Runs on the extracted core
+The deck names every cell's Q and QB literally, once each, in the lines that check the
+cells (`compose` of all 256 data cells and of the 16 canaries at the state's last point).
+signoff maps such names onto the flat extracted netlist of sk_array, but not names that a
+control loop builds from variables. Only Q of each cell is held for the operating points,
+and QB settles from Q: each held node costs a scan of every matrix column in each Newton
+step of that point (ngspice's ZeroNoncurRow).
+
+Design run on the extracted core (sk_array from build/layout/sk_array.gds, extracted by
+signoff; the regulator's leaves from their schematics), no mismatch, tt,
+`signoff sim signoff/sweepkeep.toml reg --corner tt -j 1 --out build/signoff/h3_reg_tt`,
+222 s of wall time on a machine shared with other simulations. An earlier run of the
+deck on the schematic core (reg_tt) took 211 s.
+
+| figure | tt, extracted |
+|---|---|
+| iq_na | 669.1 (the row regulator_current holds it to at most 1000) |
+| rail_err_mv (start-up run, code 15) | +0.36 |
+| iarray_na | 1.86 |
+| itail_na, ibias_na | 226.6, 132.4 |
+| ibleed_na, ibleed0_na | 709.2, 645.2 |
+| istring_na, ifloor_na | 171.7, 125.3 |
+| imain_ceiling_na, iboth_ceiling_na | 85.0, 239.1 |
+| imain_floor_na, iboth_floor_na | 708.3, 1914.2 |
+| imain0_ceiling_na, iboth0_ceiling_na | 51.1, 205.9 |
+
+| state | code 15 | code 7 | code 0 |
+|---|---|---|---|
+| rail_err_ret_cN_mv | +0.36 | -1.15 | +0.40 |
+| rail_err_cal0_cN_mv | -1.07 | -1.20 | -0.03 |
+| rail_err_cal1_cN_mv | -3.00 | -2.47 | -0.03 |
+| icanary_cal1_cN_na | 264.8 | 237.6 | 0.001 |
+| canaries_at1_cal1_cN | 16 | 16 | 0 |
+
+Every rail was static within 0.02 mV over its last microsecond. The rail errors, iq_na and
+the canaries' currents agree with those of the earlier schematic run within 0.01 mV and
+0.02 nA; iq_na leaves out what the array draws. The canaries' current at code 0 is that
+of the flipped row.
+
+The start-up run still takes 20 ns steps over its 40 us (2,083 points). A longer step
+limit there was not tried: on this core a changed step history can stop a
+run, as the note "Deadrail bench: the regulator's start-up from a dead rail" records for
+its own step limit, and reg runs at tt alone, where one stop voids the row.

@@ -1,0 +1,84 @@
+# Crossings of the corner ranges
+
+The corner list holds tt, ss_cold (ss, 1.08 V, -20 C, rhigh/rppd and cap_cmim wcs),
+ff_hot (ff, 1.32 V, 85 C, passives bcs), sf_cold and fs_hot. The crossings below are the
+combinations of process, supply, temperature and passive corner that the list leaves out.
+Each one starts from the corner of the same MOS process and changes one thing. These runs
+are made once, outside CI.
+
+| crossing | MOS | VDD | temperature | rhigh/rppd, cap_cmim | from |
+|---|---|---|---|---|---|
+| X1 ss at high supply | ss | 1.32 V | -20 C | wcs | ss_cold, `--at vdd=1.32` |
+| X2 ff at low supply | ff | 1.08 V | 85 C | bcs | ff_hot, `--at vdd=1.08` |
+| X3 slow and hot | ss | 1.08 V | 85 C | wcs | ss_cold, `--at temp=85` |
+| X4 fast and cold | ff | 1.32 V | -20 C | bcs | ff_hot, `--at temp=-20` |
+| X5 ff, slow passives | ff | 1.32 V | 85 C | wcs | a copied run folder with its .lib lines edited |
+| X6 ss, fast passives | ss | 1.08 V | -20 C | bcs | a copied run folder with its .lib lines edited |
+
+## Benches
+- Periphery: the read bench (access_ns, energy_pj), on the extracted sk_array, with
+  `signoff sim signoff/sweepkeep.toml read --corner C --at X`.
+- Regulator: the reg bench as last committed (iq_na), on the schematic, through a private
+  configuration that copies the library and spice settings of the models configuration
+  and names a copy of that deck, with `signoff sim CONFIG reg --schematic --corner C --at X`.
+  The working-tree deck was being rewritten for the extracted core at the time.
+- Array with canaries: the drv bench as last committed (margin_mv), one mismatch sample,
+  on the schematic.
+
+Each figure is judged against the locked limit of its row, even where the row names
+other corners: access_ns at most 5 ns, energy_pj at most 2 pJ, iq_na at most 1000 nA and
+margin_mv at least 40 mV.
+
+## Results
+| crossing | bench | figure | limit | result | run |
+|---|---|---|---|---|---|
+| corner ss_cold | read | access_ns | 5 ns | 2.0838, pass | extracted, `--corner ss_cold` |
+| corner ss_cold | read | energy_pj | 2 pJ | 1.2038, pass | same run |
+| corner tt | read | access_ns, energy_pj | 5 ns, 2 pJ | 1.2455 and 1.5061, pass | extracted, `--corner tt` |
+| corner ss_cold | reg | iq_na | 1000 nA | 555.3, pass | schematic, `--corner ss_cold` |
+| X1 | reg | iq_na | 1000 nA | 569.1, pass | schematic, `--corner ss_cold --at vdd=1.32` |
+| X2 | reg | iq_na | 1000 nA | 793.9, pass (the rail misses, see below) | schematic, `--corner ff_hot --at vdd=1.08` |
+| X3 | reg | iq_na | 1000 nA | 615.5, pass | schematic, `--corner ss_cold --at temp=85` |
+| X4 | reg | iq_na | 1000 nA | 809.3, pass | schematic, `--corner ff_hot --at temp=-20` |
+| X1 | read | access_ns | 5 ns | 1.1951, pass | extracted, `--corner ss_cold --at vdd=1.32` |
+| X1 | read | energy_pj | 2 pJ | 1.7625, pass | same run, 0 read errors |
+| X3 | read | access_ns | 5 ns | 2.0188, pass | extracted, `--corner ss_cold --at temp=85` |
+| X3 | read | energy_pj | 2 pJ | 1.1881, pass | same run, 0 read errors |
+
+These were not run:
+- read at X2, X4, X5 and X6
+- reg at X5 and X6
+- drv at every crossing. `signoff sim` takes `--samples 0` or 2 or more, so one sample
+  alone needs a copied run folder, and no drv run was made to copy.
+
+The rail error of the reg bench's start-up run (rail_err_mv, V(VRAIL) - V(15) in
+retention) is not a locked row, but it shows where the regulator stops working:
+
+| crossing | rail_err_mv | main segments at the OTA floor (imain_floor_na) | load at code 15: string + floor + array (nA) |
+|---|---|---|---|
+| corner ss_cold | -3.3 | 474 | 124 + 114 + 0.2 |
+| X1 | 2.3 | 986 | 124 + 115 + 0.3 |
+| X2 | -32.5 | 485 | 262 + 126 + 102 |
+| X3 | -10.9 | 341 | 157 + 119 + 1.3 |
+| X4 | 5.8 | 1,269 | 205 + 141 + 4.0 |
+
+## Findings
+**Regulator at ff, 1.08 V, 85 C (X2).** The row iq_na holds, but the regulator does not
+hold the rail at code 15 in retention. The start-up run ends 32.5 mV under V(15), and
+the state runs at codes 15 and 7 give no figure because the rail still moves 0.9 to
+2.9 mV in their last microsecond. At this crossing the main pass segments with their gate
+at the OTA floor carry 485 nA into a 0.70 V rail. The load at code 15 is 490 nA, because
+the fast passives make the string draw 262 nA and the array leaks 102 nA at 85 C. At
+ff_hot (1.32 V) the same segments carry 905 nA and the rail error is -3.8 mV (reg bench,
+same deck, schematic). The lower supply takes the gate drive that the pass window was
+sized on. The deadrail row (at most 15 mV) may meet the same shortfall at code 15. That
+bench was not run here.
+
+**Regulator, slow and hot (X3).** The rail ends 10.9 mV under V(15). The main segments
+carry 341 nA against a 278 nA load, so this is within reach but closer than at ss_cold.
+We did not look further.
+
+**Read.** At slow and hot (X3) the read is faster than at ss_cold (2.02 ns against
+2.08 ns) and within its limits. At 1.32 V (X1) the read energy is 1.76 pJ, near the
+1.2 pJ of ss_cold scaled by the square of the supply, with 0.24 pJ left to the limit. The
+fast corners at 1.32 V (X4, X5) were not run, so the energy there is open.
