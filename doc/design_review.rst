@@ -5,8 +5,8 @@ This table holds every fault that the design reviews found, with its failing
 case, its severity, the fix or the reason for none, the test or run that covers
 it, and its result. R1-R11 come from the review of the plan, R12-R21 from the
 review of the first landed circuit, and S1-S3 from a second reading of the plan.
-A result names the run that made it (all on the schematic), and an open row
-names the part of the work that brings its result.
+A result names the run that made it and its netlist, and an open row names the
+part of the work that brings its result.
 
 .. list-table::
    :header-rows: 1
@@ -27,9 +27,10 @@ names the part of the work that brings its result.
        RET goes on again before the header turns off.
      - The chip bench prints each step's canary word. The rtl bench asserts RET
        low at every read.
-     - Canary word ffff read at every step down to the trip or the stop, at all
-       five corners, with RET low before each read (chip, CI run). The rtl bench
-       is open (rtl bench).
+     - Canary word ffff read at every step down to the trip at all five
+       corners, with RET low before each read (chip, CI run of 4f82d8f,
+       extracted core). The rtl bench finds RET low at all 210 canary reads and
+       high at all 162 dwells of its cases (rtl, design run).
    * - R2
      - Floating write bitlines hold the last word written. In sleep a cell that
        holds the opposite bit sees a 0 V bitline through its access device,
@@ -40,8 +41,8 @@ names the part of the work that brings its result.
      - The chip bench's last user word complements the canary columns and the
        bench prints column 0's bitlines in the hold. drv runs with the
        bitlines parked.
-     - Built. Column 0's bitlines at 0.00 mV in the hold at ss_cold and fs_hot,
-       the two corners that reached it (chip, CI run).
+     - Built. Column 0's bitlines within 0.01 mV of 0 V in the hold at all five
+       corners (chip, CI run of 4f82d8f, extracted core).
    * - R3
      - One code below its static trip a canary may take 10-100 us to flip, so
        a fixed dwell reads the trip several codes low and the static model
@@ -51,16 +52,19 @@ names the part of the work that brings its result.
        The dwell and descent counts are sized at the slowest corner.
      - drv measures the canary trip with the logic's step, dwell and restore.
        model_agreement at every corner.
-     - canary_margin met with at least 117.5 mV and a trip of 320-465 mV (drv,
-       CI run, 10 samples). The first flip takes 73-370 ns and the worst
-       ss_cold sample is over the 333 ns aim.
+     - canary_margin met with at least 77.5 mV and a trip of 280-435 mV (drv,
+       CI run of 4f82d8f, extracted core, 10 samples a corner). One code below
+       the trip the first flip takes 163-848 ns; the ss_cold flips (650-848 ns)
+       are over a third of the 2 us dwell and well inside the dwell.
    * - R4
      - cal_over left the rail at 0.70 V where a canary had just failed, and
        cal_under with guard 0 gave code -1.
      - medium
      - cal_over sleeps with the header on. cal_under takes max(0, guard - 1).
      - rtl bench cases with a failure at code 15, no failure, and guard 0 to 3.
-     - Built in sk_ctrl. Open (rtl bench).
+     - Built in sk_ctrl. The rtl bench's cases pass: cal_over with cal_code 15
+       and cal_under with max(0, guard - 1) for guard 0 to 3 (rtl, design run);
+       the planted fault without the saturation fails them.
    * - R5
      - The rail error at code 15 is the OTA's gate swing over its loop gain,
        17-28 mV at ff_hot with a gain of 50, over the 15 mV row.
@@ -153,11 +157,12 @@ names the part of the work that brings its result.
      - The reg bench prints the rail error at codes 0, 7 and 15 with the
        canaries holding 1 and parked, at every corner. The chip bench's
        dwell-end errors are within 15 mV.
-     - Met at four corners: worst dwell-end error 2.4 mV (tt), 5.5 (ff_hot),
-       7.8 (sf_cold), 4.1 (fs_hot) (chip, CI run); the sinks were also halved
-       (note "Calibration: the canary load carried through the whole step").
-       reg: canaries holding 1, codes 15 and 7, -0.99 to -7.67 mV at the five
-       corners (design runs). ss_cold's chip run stops at 41 ns (R21).
+     - Met at every corner: worst dwell-end error 2.4 mV (tt), 5.7 (ss_cold),
+       5.5 (ff_hot), 8.0 (sf_cold), 2.9 (fs_hot) (chip, CI run of 4f82d8f,
+       extracted core); the sinks were also halved (note "Calibration: the
+       canary load carried through the whole step"). reg: canaries holding 1,
+       codes 15 and 7, -0.99 to -7.67 mV at the five corners (design runs,
+       schematic).
    * - R13
      - The 5T OTA's output rises only to about 0.70 V at ff_hot. With the big
        segment on and no sink load the rail sits 141 mV above V(15) and
@@ -177,11 +182,11 @@ names the part of the work that brings its result.
      - Cap out, then header on with RET low and ready in the next cycle, and
        the first access follows at once.
      - wake_ns from the chip bench at every corner.
-     - 122.09 ns at ss_cold with damped trapezoidal integration (chip, design
-       run of a copy of the CI run's deck, schematic); 121.4-121.8 ns at the
-       other corners. At ss_cold the header brings the rail from 0.488 V to
-       95% of VDD 11.5 ns after it starts to rise at wake, and from the step
-       rails 6.6-13.5 ns (same run).
+     - 122.11 ns at ss_cold, 121.4-121.8 ns at the other corners (chip, CI run
+       of 4f82d8f, extracted core). At ss_cold the header brings the rail from
+       0.488 V to 95% of VDD 11.5 ns after it starts to rise at wake, and from
+       the step rails 6.6-13.5 ns (chip, an earlier design run on the
+       schematic).
    * - R15
      - The chip bench costs 35-78 min a corner and CI 75 min, because XSPICE
        devices force trtol to 1 and the pump and each step's end are dense.
@@ -192,12 +197,16 @@ names the part of the work that brings its result.
        one core, 1.5 min a drv sample and 40 min of CI on 8 cores.
      - chip_timepoints and wall time recorded per corner, and the CI time in the
        README.
-     - xtrtol=7 and damped trapezoidal integration are in the chip deck, and
-       each step's end has two edges fewer. Not met: 14,662-17,367 timepoints
-       and 2,355-2,804 s of analysis a corner with the machine full (chip, CI
-       run of 113988a); the writes and reads are about half of it. CI took 79
-       minutes with loop and deadrail added and two other simulations on the
-       machine.
+     - drv takes 46-84 s a sample and loop about 30 s a case (design runs,
+       extracted core; notes "drv bench: retention margin on the extracted
+       core, for every mismatch draw" and "Loop bench: the regulator's phase
+       margin with the real array"). The chip bench is not met: gear at xtrtol
+       14, the one setting that ran every corner to its end, takes 16,093-18,186
+       timepoints and 38.5-41.9 minutes a corner with every core busy (chip, CI
+       run of 4f82d8f, extracted core). Looser tolerances (reltol 2e-4 to 1e-3,
+       xtrtol 20 and 30) stop at ss_cold at the first header pulse, and a start
+       state on every cell made gear at xtrtol 30 slower, not faster (note "Chip
+       bench: the NaN stops"). CI took 45 minutes (same run).
    * - R16
      - The chip bench's measurement printed the final-sleep rail but judged
        nothing on it, so a rail collapsed to 0.30 V gives about 86 nA at ff_hot
@@ -228,7 +237,10 @@ names the part of the work that brings its result.
        the sink-versus-pull-up trip from its own block simulation, and the
        datasheet states the array's real retention voltage.
      - The model bench, and an array sweep below 0.2 V outside CI, recorded.
-     - Open (model, array sweep).
+     - make drvsweep runs the drv bench with its array sweep down to 2.5 mV.
+       The array holds to 102.5-120 mV at tt (draws 1-10) and 122.5-147.5 mV at
+       ss_cold (9 draws), against trips of 360-390 and 410-435 mV (design runs,
+       extracted core). Open (model; the sweep at ff_hot, sf_cold and fs_hot).
    * - R19
      - The review result stood in two tables in two doc folders, where the
        specification keeps one table.
@@ -247,10 +259,14 @@ names the part of the work that brings its result.
        the figures.
      - drv at every corner with more samples than the row's ten, outside CI,
        once, recorded with its draw.
-     - Open (drv bench). All 50 runs of the row's own draw give figures (drv,
-       CI run of 113988a). A rework that brackets the trip with the transient
-       is not on the main line; a design run of one version of it stopped in one step's
-       transient at fs_hot.
+     - Built. The search brackets the trip with the step transient itself,
+       reads no transient that stopped and solves a sweep point that did not
+       converge again alone. Every one of 90 runs gave all its figures: draws
+       1-10 at every corner, 11-15 and 10001-10015 at ff_hot and sf_cold, margin
+       at least 72.5 mV (drv, design runs, extracted core; note "drv bench:
+       retention margin on the extracted core, for every mismatch draw"). A step
+       that stopped and was run again still voids its run in signoff, which
+       voids any log with 'Timestep too small'; none of the 90 runs stopped.
    * - R21
      - The tt chip run stops with gear at 48.58 us while the canaries flip in
        the descent's undershoot. method=trap and an ideal cap in place of the
@@ -264,10 +280,14 @@ names the part of the work that brings its result.
        through every canary flip to their end with gear (chip, CI run of
        c75e174). ss_cold then stopped at 41 ns in the VDD ramp. Trapezoidal
        integration gives the gear figures where both finish (same trip and
-       cal codes, rails within 0.01 mV, iret within 0.6%), and with xmu = 0.4
-       ss_cold runs to its end. Open: with it sf_cold stops at 60.2 us
-       (design runs, schematic; note "Chip bench: damped trapezoidal
-       integration").
+       cal codes, rails within 0.01 mV, iret within 0.6%). On the extracted
+       core the stops come where latches or cells regenerate; the compiled PSP
+       and r3_cmc models have no voltage limiting, and one huge Newton iterate
+       becomes NaN (note "Chip bench: the NaN stops"). With gear at xtrtol 14
+       and a corner every 5 ns in the VDD ramp every corner runs to its end
+       with 0 read errors (chip, CI run of 4f82d8f, extracted core). The deadrail
+       bench's ss_cold stop went the same way once every data cell started
+       off its metastable point.
    * - S1
      - If the canaries read wrong already at code 15, cal_over keeps the header
        on and the 16 words read back right at full supply. The function row
@@ -289,7 +309,7 @@ names the part of the work that brings its result.
        voltage.
      - The chip bench prints the rail error at every dwell end and fails the
        function row if any is over 15 mV.
-     - Built. Every dwell-end rail within 7.8 mV at four corners (R12).
+     - Built. Every dwell-end rail within 8.0 mV at all five corners (R12).
    * - S3
      - If the model took its canary voltage from drv and the model bench
        compared with the same figure, the agreement would be zero even when the

@@ -14,7 +14,7 @@ set failed 0
 foreach corner $corners {
     set dir $out/$corner
     if {[catch {exec signoff sim signoff/sweepkeep.toml drv --corner $corner --samples $samples \
-            -j 4 --at drv_floor=$floor --out $dir 2>@1} text]} {
+            -j 8 --at drv_floor=$floor --out $dir 2>@1} text]} {
         puts stderr "drvsweep: signoff sim failed at $corner\n$text"
         exit 1
     }

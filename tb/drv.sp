@@ -432,7 +432,12 @@ foreach pat 1 0
     let full = np eq npx
     let conv = 1
     if kf < np
-      let conv = 1 - off[kf]
+      * a point solved alone is a scalar, which takes no index
+      if np > 1
+        let conv = 1 - off[kf]
+      else
+        let conv = 1 - off
+      end
     else
       let kf = np
     end

@@ -34,53 +34,59 @@ retention current at that rail: at most 150 nA at ff, 85 C.
 
 ## Results
 
-Two configurations judge the macro. signoff/sk_array.toml holds the drawn core (the
-array with its canary row, `make layout`) to DRC, LVS and its retention row on the
-extracted netlist. signoff/sweepkeep.toml holds the macro's rows on the schematic:
-xschem leaf netlists with the models' own junction areas, and sk_array with its estimated
-wire loads, since the macro benches do not run on the extracted core yet (note "Extracted
-core in the macro benches"). The rows that the specification judges extracted are
-therefore judged on the schematic in the second configuration. "CI run" is `bash .ci/run`
-in a clean clone of commit 113988a on 8 cores, with two other simulations sharing the
-machine. It took 79 minutes and ended in SIGNOFF PASS for sk_array, SIGNOFF OPEN for
-sweepkeep and '91 passed, 0 failed'. "Design run" is `signoff sim CONFIG BENCH --corner C`.
-Every open row is in signoff/pending with its reason.
+Two configurations judge the macro, and both simulate the drawn core sk_array as Magic
+extracts it (capacitance only). signoff/sk_array.toml holds the core to DRC, LVS and its
+own retention row. signoff/sweepkeep.toml holds the macro's rows, with the extracted
+sk_array and the other blocks as xschem schematics with the models' own junction areas
+("extracted core" below). "CI run" is `bash .ci/run` in a clean clone of commit 4f82d8f
+on 8 cores with nothing else on the machine. It took 45 minutes and ended in SIGNOFF PASS
+for sk_array, SIGNOFF OPEN for sweepkeep and '91 passed, 0 failed'; that commit had no
+rtl or flow bench yet. "Design run" is `signoff sim CONFIG BENCH --corner C` or the make
+target named. Every open row is in signoff/pending with its reason.
 
 | # | row | limit | figure | corner | netlist | run |
 |---|---|---|---|---|---|---|
-| 1 | function_typ | 0 bit errors | 0 | tt | schematic | chip, CI run |
-| 1 | function | 0 bit errors | 0 at tt, ss_cold, ff_hot and fs_hot; not measured at sf_cold (run stops at 65.3 us) | all five | schematic | chip, CI run |
-| 2 | canary_margin, 10 samples | >= 40 mV | 82.5 mV at least (ff_hot), up to 237.5; a lower bound, since no array cell loses its state down to the sweep's 0.2 V floor | all five | schematic | drv, CI run |
-| 3 | retention_current | <= 150 nA | 87.6 nA | ff_hot | schematic | chip, CI run |
-| - | retention_current_stretch | <= 80 nA | 87.6 nA, missed | ff_hot | schematic | chip, CI run |
+| 1 | function_typ | 0 bit errors | 0 | tt | extracted core | chip, CI run |
+| 1 | function | 0 bit errors | 0 at every corner | all five | extracted core | chip, CI run |
+| 2 | canary_margin, 10 samples | >= 40 mV | 77.5 mV at least (ff_hot, draw 10), up to 232.5; a lower bound, since no array cell loses its state down to the sweep's 0.2 V floor | all five | extracted core | drv, CI run |
+| 3 | retention_current | <= 150 nA | 87.6 nA | ff_hot | extracted core | chip, CI run |
+| - | retention_current_stretch | <= 80 nA | 87.6 nA, missed | ff_hot | extracted core | chip, CI run |
 | 3 | array_retention_current (sk_array alone at V(15)) | <= 150 nA | 103.8 nA (1.84 tt, 0.24 ss_cold) | ff_hot, tt, ss_cold | extracted | iret, CI run |
-| 4 | read_access | <= 5 ns | 1.84 ns (2.08 ns on the extracted core, design run) | ss_cold | schematic | read, CI run |
-| 5 | wake_to_read | <= 150 ns | 122.1 ns (121.4-121.6 at tt, ff_hot, fs_hot) | ss_cold | schematic | chip, CI run |
-| 6 | read_energy per 16-bit word | <= 2 pJ | 1.33 pJ (1.51 pJ on the extracted core, design run) | tt | schematic | read, CI run |
-| 7 | regulator_current | <= 1000 nA | 669.1 nA | tt | schematic | reg, CI run |
-| - | loop_stability | >= 45 deg | 46.8 deg at least (ff_hot, bleed on, code 15), up to 75.4 | all five | schematic | loop, CI run |
-| - | dead_rail_startup | <= 15 mV | 3.74 mV at most (ff_hot, code 15) | all five | schematic | deadrail, CI run |
-| - | model_agreement | <= 1 code | not measured (model not written) | all | - | - |
-| - | logic_bench, logic_reset | 0 | not measured (rtl bench not written) | - | - | - |
-| - | flow_violations, setup and hold slack | 0, >= 0 ns | not measured (flow script not written) | - | - | - |
+| 4 | read_access | <= 5 ns | 2.08 ns | ss_cold | extracted core | read, CI run |
+| 5 | wake_to_read | <= 150 ns | 122.1 ns (121.4-121.8 at the other corners) | ss_cold | extracted core | chip, CI run |
+| 6 | read_energy per 16-bit word | <= 2 pJ | 1.51 pJ | tt | extracted core | read, CI run |
+| 7 | regulator_current | <= 1000 nA | 669.1 nA | tt | extracted core | reg, CI run |
+| - | loop_stability | >= 45 deg | 47.4 deg at least (ff_hot, bleed on, code 15), up to 75.9 | all five | extracted core | loop, CI run |
+| - | dead_rail_startup | <= 15 mV | 3.74 mV at most (ff_hot, code 15) | all five | extracted core | deadrail, CI run |
+| - | model_agreement | <= 1 code | not measured (model bench not written) | all | - | - |
+| - | logic_bench, logic_reset | 0 | 0 failures, 0 unknown output bits | - | RTL, model | rtl, design run (`make rtlbench`) |
+| - | flow_violations, setup and hold slack | 0, >= 0 ns | 0 violations, 4.162 ns setup (slow), 0.095 ns hold (fast) | - | routed sk_ctrl | flow, design run (`make flow`) |
 | - | core area | reported | 4,581 um2 | - | drawn | sk_array, CI run |
 
-The calibration in the chip runs (CI run): the canaries tripped at code 4 (tt), 6
-(ss_cold), 1 (ff_hot) and 3 (fs_hot), so the rail slept at code 6, 8, 3 and 5 (guard 2).
-Every dwell-end rail was within 2.4 mV (tt), 5.7 mV (ss_cold), 5.5 mV (ff_hot) and
-4.1 mV (fs_hot) of its code, and the hold rail within 1.2, 1.6, 5.1 and 4.3 mV. The
-final-sleep array current was 0.51 nA (tt), 0.07 (ss_cold), 87.6 (ff_hot) and 26.8 nA
-(fs_hot). The sf_cold run stops with 'Timestep too small' at 65.3 us, in the user writes
-(note "Chip bench: damped trapezoidal integration"). After the search the logic now
-charges the rail cap to V(cal_code) before the first sleep (note "Sleep entry: the rail
-starts two codes low at ss_cold").
+The calibration in the chip runs (CI run): the canaries tripped at code 4 (tt), 5
+(ss_cold), 1 (ff_hot), 3 (sf_cold) and 3 (fs_hot), so the rail slept at code 6, 7, 3, 5
+and 5 (guard 2). Every dwell-end rail was within 2.4, 5.7, 5.5, 8.0 and 2.9 mV of its
+code, and the hold rail within 1.1, 3.1, 5.1, 1.6 and 4.2 mV. The final-sleep array
+current was 0.69 nA (tt), 0.06 (ss_cold), 87.6 (ff_hot), 0.11 (sf_cold) and 26.8 nA
+(fs_hot).
+
+The chip bench integrates with gear at xtrtol 14 and ramps VDD with a corner every 5 ns.
+Its earlier stops ('Timestep too small') come where latches or cells regenerate: the kit's
+compiled PSP and r3_cmc models have no voltage limiting, one huge Newton iterate turns into
+NaN, and no shorter step recovers from it. Of the settings screened at all five corners,
+only this one ran each corner to its end (note "Chip bench: the NaN stops"). The deadrail
+bench starts every data cell with Q at 0.2 V for the same reason (note "Deadrail bench:
+the regulator's start-up from a dead rail").
 
 The drawn core is 86.72 x 51.19 um (4,439 um2), 4,581 um2 with its rail straps and
 n-well overlap, with a 5.42 x 2.88 um cell (note "sk_array: the drawn core, first cut").
 It has no DRC error in the kit's KLayout deck, matches its schematic in LVS (3,280
 devices), and the project's own LU.b and wide-line spacing checks find no violation
 (`make rules`, note "sk_array: LU.b and wide-line spacing, measured by the project").
-The planted layout fault (a word-line contact left out of the cell) is caught by LVS.
+The planted layout fault (a word-line contact left out of the cell) is caught by LVS, and
+the planted regulator fault (the floor load's gate on the wrong bias line) by the deadrail
+row at every corner (CI run). The planted logic fault (the guard added without saturation)
+fails the rtl bench (design run on a patched copy).
 
 ![sk_array as drawn](doc/sk_array_layout.png)
 
@@ -90,35 +96,63 @@ series, so it has 12 transistors. A true 8T draws 179.5 nA for the 272 cells at 
 and 0.36 V, over the 150 nA limit, and the stacked cell 85.7 nA (`make leak`,
 schematic, nominal; note "Bit cell: stacked gates against a true 8T").
 
-The chip bench integrates with damped trapezoidal steps (xmu = 0.4), which gives the
-figures of gear where both finish and takes about 20 % fewer timepoints; gear stopped at
-ss_cold in the VDD ramp, and the damped run stops at sf_cold in the user writes (note
-"Chip bench: damped trapezoidal integration").
+The flow's violation count leaves out the kit deck's 15 density items, which the chip's
+fill takes care of (note "Logic flow: sk_ctrl through the stock ORFS flow").
 
-Chip bench cost, CI run (every core busy):
+### The array's own retention voltage
+The drv bench's array sweep stops at 202.5 mV, and no cell of any draw loses its state
+above it, so canary_margin is a lower bound. `make drvsweep` runs the same bench with the
+sweep down to 2.5 mV for the row's ten draws (design run, extracted core, outside CI):
 
-| corner | simulated | timepoints | analysis time |
-|---|---|---|---|
-| tt | 90.7 us | 15,931 | 2,543 s |
-| ss_cold | 82.5 us | 14,662 | 2,355 s |
-| ff_hot | 103.1 us | 17,367 | 2,804 s |
-| fs_hot | 94.9 us | 16,467 | 2,664 s |
-| sf_cold | 65.3 us (stops) | 10,536 | 1,662 s |
+| corner | draws | array_drv_mv | canary_trip_mv | margin_mv, least |
+|---|---|---|---|---|
+| tt | 1-10 | 102.5-120 | 360-390 | 245 |
+| ss_cold | 9 of 1-10 | 122.5-147.5 | 410-435 | 277.5 |
 
-That is over the 25 minutes a corner alone that the budget sets (R15); the 16 writes
-and 16 reads are about half of each run.
+At ss_cold draw 10 gave no figure: the fine sweep restarted at 152.5 mV from an operating
+point that had already lost a cell, and the bench then prints nothing. ff_hot, sf_cold
+and fs_hot have not run yet (signoff/pending).
 
-Wall time of each bench in the CI run, with every core busy:
+### Crossings
+Each block's shortest bench was run once, outside CI, at the crossings of the ranges
+that the five corners leave out (note "Crossings of the corner ranges"; extracted core):
+
+| crossing | read: access, energy | reg: iq, rail at code 15 | drv: margin (2 draws) | deadrail at code 15 |
+|---|---|---|---|---|
+| X1 ss, 1.32 V, -20 C | 1.20 ns, 1.76 pJ | 569 nA, +2.3 mV | 232.5 mV | not run |
+| X2 ff, 1.08 V, 85 C | 1.26 ns, 1.28 pJ | 794 nA, **-32.4 mV** | 102.5 mV | **32.2 mV, fails** |
+| X3 ss, 1.08 V, 85 C | 2.02 ns, 1.19 pJ | 616 nA, -10.9 mV | 192.5 mV | not run |
+| X4 ff, 1.32 V, -20 C | 0.83 ns, 1.89 pJ | 809 nA, +5.8 mV | 162.5 mV | not run |
+| X5 ff, 1.32 V, 85 C, passives wcs | 0.87 ns, 1.98 pJ | 466 nA, **+15.1 mV** | not run | not run |
+| X6 ss, 1.08 V, -20 C, passives bcs | 2.08 ns, 1.20 pJ | 991 nA, -13.4 mV | not run | not run |
+
+The regulator does not hold code 15 at X2: its main pass segments carry 485 nA into a
+490 nA load there (string 262, floor 126, array 102 nA), so the rail settles 32 mV low and
+the deadrail row fails at that crossing. At X5 the rail sits 15.1 mV above V(15). Neither
+is mended; both are listed in signoff/pending. The read energy comes to 1.98 pJ at X5 and
+the regulator current to 991 nA at X6, each close to a limit that the specification sets
+at tt.
+
+### Cost
+Wall time of each bench in the CI run (8 cores, nothing else running):
 
 | bench | runs | wall time a run |
 |---|---|---|
-| chip | 5 corners | 39-47 min (sf_cold stops after 28 min) |
-| drv | 10 samples at each of 5 corners | 3-5 min at tt, ff_hot and fs_hot; 5-7.5 min sf_cold and ss_cold |
-| loop | 4 cases at each of 5 corners | 3-6 min |
-| deadrail | 2 codes at each of 5 corners | 1-2 min |
-| read | ss_cold, tt | 5-6 min |
-| reg | tt | 4-5 min |
+| chip | 5 corners | 38.5-41.9 min (16,093-18,186 timepoints, 2,299-2,502 s of analysis) |
+| drv | 10 samples at each of 5 corners | 0.9-1.6 min |
+| loop | 4 cases at each of 5 corners | 0.2-2.7 min |
+| deadrail | 2 codes at each of 5 corners, and again under the planted fault | 0.9-1.1 min |
+| read | ss_cold, tt | 7.9-8.2 min |
+| reg | tt | 3.9 min |
 | iret (sk_array) | 3 corners | under 1 min |
+| rtl | once | about 20 s (design run) |
+| flow | once | about 3.4 min on one core (design run) |
+
+CI took 45 minutes, over the 40 that the budget sets. The chip bench is the critical path:
+each corner takes about 40 minutes with every core busy, over the 25 minutes a corner
+alone of the budget (R15). Every tolerance looser than the deck's stopped at ss_cold at
+the first header pulse (note "Chip bench: the NaN stops"), so this stays open in
+signoff/pending (chip_cost).
 
 Only `signoff run` ending in SIGNOFF PASS is a sign-off; sweepkeep ends in SIGNOFF OPEN
 at best, with the rows above in signoff/pending.
@@ -126,7 +160,8 @@ at best, with the rows above in signoff/pending.
 ## Set-up and use
 
 The project needs the machine's EDA tools on PATH: ngspice 45 (with d_cosim and
-Icarus's libvvp), xschem, Icarus Verilog, Magic, netgen, KLayout, Tcl, make, the IHP SG13G2 kit under
+Icarus's libvvp), xschem, Icarus Verilog, Magic, netgen, KLayout, Yosys and OpenROAD with
+the OpenROAD flow scripts in $FLOW_HOME, Tcl, make, the IHP SG13G2 kit under
 $PDK_ROOT, and **signoff**, the sign-off command, which judges every figure
 against the locked limits. Only a run whose last line is **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that all that failed is on signoff/pending.
@@ -142,14 +177,18 @@ co-simulated logic), `make sim BENCH=NAME CORNER=NAME` (one bench at one
 corner), `make check` (`signoff run`, whole, on every configuration in signoff/),
 `make leak` (one cell's retention current at ff_hot, stacked against a true 8T;
 outside CI), `make layout`, `make drc`, `make lvs`, `make rules` and `make png` (the
-drawn core, its checks and its picture).
+drawn core, its checks and its picture), `make rtlbench` (the logic's bench and reset
+test in Icarus), `make flow` (sk_ctrl through the stock OpenROAD flow) and `make drvsweep`
+(the array's own retention voltage, outside CI).
 
 ## Files
 
 cells/ (xschem leaf cells), layout/ (the Magic Tcl script of the drawn core and the
 project's KLayout rule deck), spice/ (hand-written levels above: sk_array,
-sk_regulator, sk_macro), rtl/ (sk_ctrl), tb/ (ngspice decks, the chip bench's
-co-simulated host and its measurement script), signoff/ (the configuration, the
+sk_regulator, sk_macro), rtl/ (sk_ctrl), model/ (the real-number model of the macro's
+analog side), flow/ (the OpenROAD flow's design files for sk_ctrl), tb/ (ngspice decks,
+the chip bench's co-simulated host and its measurement script, and in tb/rtl/ the logic's
+Icarus benches), signoff/ (the configuration, the
 locked limits' copy and the pending list), scripts/ (the make targets, in Tcl),
 tests/ (tests of the measurement code and of the rule checks; cases/ holds their
 inputs, faults/ the planted faults), doc/

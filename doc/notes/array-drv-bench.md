@@ -88,6 +88,19 @@ the run go on to the read, where it is judged like any other. The decision is cl
 the trip itself. sf_cold sample 1 flipped at 370 mV with a 20 ns limit but not with a
 40 ns one (trip 365 mV).
 
+### A point solved alone is a scalar
+The array sweep solves a point that did not converge in the sweep again on its own. That
+one-point sweep gives a scalar, and the check of the point's rail indexed it
+(`off[kf]`): "Error: indexing a scalar", which voids the run. The path was first met by
+`make drvsweep` at ss_cold, where the sweep goes below 0.2 V. Fix: a one-point sweep is
+read without an index. ss_cold, draws 1 and 2, then gave 127.5 and 132.5 mV (design run,
+extracted core, `--at drv_floor=0.0025`).
+
+### The floor as a parameter
+The sweep's floor is the parameter drv_floor (0.2025 V). `make drvsweep` runs the bench
+with `--at drv_floor=0.0025` at the five corners, outside CI, and tabulates the array's
+own retention voltage (scripts/drvsweep.tcl).
+
 ### Cost (design review, R15)
 The deck before this change took 3-7.5 min a sample (schematic, CI). A profile of one
 ss_cold sample on the extracted core (ss_cold sample 1, private run of the signoff deck)

@@ -45,7 +45,7 @@ margin_mv at least 40 mV.
 | X3 | read | access_ns | 5 ns | 2.0188, pass | extracted, `--corner ss_cold --at temp=85` |
 | X3 | read | energy_pj | 2 pJ | 1.1881, pass | same run, 0 read errors |
 
-These were not run:
+These were not run in this first round (see the second round below):
 - read at X2, X4, X5 and X6
 - reg at X5 and X6
 - drv at every crossing. `signoff sim` takes `--samples 0` or 2 or more, so one sample
@@ -62,6 +62,39 @@ retention) is not a locked row, but it shows where the regulator stops working:
 | X3 | -10.9 | 341 | 157 + 119 + 1.3 |
 | X4 | 5.8 | 1,269 | 205 + 141 + 4.0 |
 
+## Second round
+After the macro benches moved to the extracted core, the rest of the crossings were run
+from the project as it stands, all on the extracted core (`signoff sim
+signoff/sweepkeep.toml BENCH --corner C --at X`, drv with two draws):
+
+| crossing | bench | figure | limit | result |
+|---|---|---|---|---|
+| X1 | reg | iq_na, rail_err_mv | 1000 nA | 569.1, +2.3 mV, pass |
+| X2 | reg | iq_na, rail_err_mv | 1000 nA | 793.9, -32.4 mV: the rail misses (below) |
+| X3 | reg | iq_na, rail_err_mv | 1000 nA | 615.5, -10.9 mV, pass |
+| X4 | reg | iq_na, rail_err_mv | 1000 nA | 809.3, +5.8 mV, pass |
+| X2 | read | access_ns, energy_pj | 5 ns, 2 pJ | 1.2563 and 1.2773, pass |
+| X4 | read | access_ns, energy_pj | 5 ns, 2 pJ | 0.8336 and 1.8869, pass |
+| X1 | drv | margin_mv | 40 mV | 232.5-237.5 (trip 435-440 mV), pass |
+| X2 | drv | margin_mv | 40 mV | 102.5-107.5 (trip 305-310 mV), pass |
+| X3 | drv | margin_mv | 40 mV | 192.5 (trip 395 mV), pass |
+| X4 | drv | margin_mv | 40 mV | 162.5-172.5 (trip 365-375 mV), pass |
+| X2 | deadrail | error_mv | 15 mV | 4.5 at code 0, 32.2 at code 15: fails |
+
+The passives opposite to the MOS (X5: ff, 1.32 V, 85 C with rhigh, rppd and cap_cmim
+wcs; X6: ss, 1.08 V, -20 C with them bcs) were run from copies of the ff_hot and
+ss_cold run folders with the two .lib lines of the resistor and capacitor corners
+edited, with ngspice in the copy (extracted core):
+
+| crossing | bench | figure | limit | result |
+|---|---|---|---|---|
+| X5 | reg | iq_na, rail_err_mv | 1000 nA | 465.8, +15.1 mV: the rail sits above V(15) |
+| X6 | reg | iq_na, rail_err_mv | 1000 nA | 990.6 (9.4 nA under the limit), -13.4 mV, pass |
+| X5 | read | access_ns, energy_pj | 5 ns, 2 pJ | 0.874 and 1.976, pass |
+| X6 | read | access_ns, energy_pj | 5 ns, 2 pJ | 2.0839 and 1.2027, pass |
+
+drv and deadrail were not run at X5 and X6.
+
 ## Findings
 **Regulator at ff, 1.08 V, 85 C (X2).** The row iq_na holds, but the regulator does not
 hold the rail at code 15 in retention. The start-up run ends 32.5 mV under V(15), and
@@ -71,14 +104,22 @@ at the OTA floor carry 485 nA into a 0.70 V rail. The load at code 15 is 490 nA,
 the fast passives make the string draw 262 nA and the array leaks 102 nA at 85 C. At
 ff_hot (1.32 V) the same segments carry 905 nA and the rail error is -3.8 mV (reg bench,
 same deck, schematic). The lower supply takes the gate drive that the pass window was
-sized on. The deadrail row (at most 15 mV) may meet the same shortfall at code 15. That
-bench was not run here.
+sized on. The deadrail bench meets the same shortfall: 32.2 mV at code 15 (second round). The
+regulator is not mended for this crossing; it stays listed in signoff/pending.
 
 **Regulator, slow and hot (X3).** The rail ends 10.9 mV under V(15). The main segments
 carry 341 nA against a 278 nA load, so this is within reach but closer than at ss_cold.
 We did not look further.
 
+**Regulator, fast and hot with slow passives (X5).** With the string at its highest
+resistance the rail sits 15.1 mV above V(15) in retention: the string and floor no
+longer sink what the main pass segments leak at the OTA's ceiling, which is the other
+side of the pass window. At code 15 this is just over the 15 mV that the dwell-end and
+hold rules allow. Not mended; listed.
+
+**Regulator current, slow and cold with fast passives (X6).** 990.6 nA, 9.4 nA under the
+1000 nA limit that the specification sets at tt: the low-resistance string draws more.
+
 **Read.** At slow and hot (X3) the read is faster than at ss_cold (2.02 ns against
-2.08 ns) and within its limits. At 1.32 V (X1) the read energy is 1.76 pJ, near the
-1.2 pJ of ss_cold scaled by the square of the supply, with 0.24 pJ left to the limit. The
-fast corners at 1.32 V (X4, X5) were not run, so the energy there is open.
+2.08 ns) and within its limits. At 1.32 V the read energy is 1.76 pJ at X1, 1.89 pJ at
+X4 and 1.98 pJ at X5, against the 2 pJ that the specification sets at tt.
