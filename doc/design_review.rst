@@ -28,7 +28,7 @@ part of the work that brings its result.
      - The chip bench prints each step's canary word. The rtl bench asserts RET
        low at every read.
      - Canary word ffff read at every step down to the trip at all five
-       corners, with RET low before each read (chip, CI run of 4f82d8f,
+       corners, with RET low before each read (chip, CI run of a68986c,
        extracted core). The rtl bench finds RET low at all 210 canary reads and
        high at all 162 dwells of its cases (rtl, design run).
    * - R2
@@ -42,7 +42,7 @@ part of the work that brings its result.
        bench prints column 0's bitlines in the hold. drv runs with the
        bitlines parked.
      - Built. Column 0's bitlines within 0.01 mV of 0 V in the hold at all five
-       corners (chip, CI run of 4f82d8f, extracted core).
+       corners (chip, CI run of a68986c, extracted core).
    * - R3
      - One code below its static trip a canary may take 10-100 us to flip, so
        a fixed dwell reads the trip several codes low and the static model
@@ -53,7 +53,7 @@ part of the work that brings its result.
      - drv measures the canary trip with the logic's step, dwell and restore.
        model_agreement at every corner.
      - canary_margin met with at least 77.5 mV and a trip of 280-435 mV (drv,
-       CI run of 4f82d8f, extracted core, 10 samples a corner). One code below
+       CI run of a68986c, extracted core, 10 samples a corner). One code below
        the trip the first flip takes 163-848 ns; the ss_cold flips (650-848 ns)
        are over a third of the 2 us dwell and well inside the dwell.
    * - R4
@@ -158,7 +158,7 @@ part of the work that brings its result.
        canaries holding 1 and parked, at every corner. The chip bench's
        dwell-end errors are within 15 mV.
      - Met at every corner: worst dwell-end error 2.4 mV (tt), 5.7 (ss_cold),
-       5.5 (ff_hot), 8.0 (sf_cold), 2.9 (fs_hot) (chip, CI run of 4f82d8f,
+       5.5 (ff_hot), 8.0 (sf_cold), 2.9 (fs_hot) (chip, CI run of a68986c,
        extracted core); the sinks were also halved (note "Calibration: the
        canary load carried through the whole step"). reg: canaries holding 1,
        codes 15 and 7, -0.99 to -7.67 mV at the five corners (design runs,
@@ -183,7 +183,7 @@ part of the work that brings its result.
        the first access follows at once.
      - wake_ns from the chip bench at every corner.
      - 122.11 ns at ss_cold, 121.4-121.8 ns at the other corners (chip, CI run
-       of 4f82d8f, extracted core). At ss_cold the header brings the rail from
+       of a68986c, extracted core). At ss_cold the header brings the rail from
        0.488 V to 95% of VDD 11.5 ns after it starts to rise at wake, and from
        the step rails 6.6-13.5 ns (chip, an earlier design run on the
        schematic).
@@ -202,11 +202,11 @@ part of the work that brings its result.
        core, for every mismatch draw" and "Loop bench: the regulator's phase
        margin with the real array"). The chip bench is not met: gear at xtrtol
        14, the one setting that ran every corner to its end, takes 16,093-18,186
-       timepoints and 38.5-41.9 minutes a corner with every core busy (chip, CI
-       run of 4f82d8f, extracted core). Looser tolerances (reltol 2e-4 to 1e-3,
+       timepoints and 37.6-40.6 minutes a corner with every core busy (chip, CI
+       run of a68986c, extracted core). Looser tolerances (reltol 2e-4 to 1e-3,
        xtrtol 20 and 30) stop at ss_cold at the first header pulse, and a start
        state on every cell made gear at xtrtol 30 slower, not faster (note "Chip
-       bench: the NaN stops"). CI took 45 minutes (same run).
+       bench: the NaN stops"). CI took 44.5 minutes (same run).
    * - R16
      - The chip bench's measurement printed the final-sleep rail but judged
        nothing on it, so a rail collapsed to 0.30 V gives about 86 nA at ff_hot
@@ -285,7 +285,7 @@ part of the work that brings its result.
        and r3_cmc models have no voltage limiting, and one huge Newton iterate
        becomes NaN (note "Chip bench: the NaN stops"). With gear at xtrtol 14
        and a corner every 5 ns in the VDD ramp every corner runs to its end
-       with 0 read errors (chip, CI run of 4f82d8f, extracted core). The deadrail
+       with 0 read errors (chip, CI run of a68986c, extracted core). The deadrail
        bench's ss_cold stop went the same way once every data cell started
        off its metastable point.
    * - S1

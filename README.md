@@ -38,10 +38,10 @@ Two configurations judge the macro, and both simulate the drawn core sk_array as
 extracts it (capacitance only). signoff/sk_array.toml holds the core to DRC, LVS and its
 own retention row. signoff/sweepkeep.toml holds the macro's rows, with the extracted
 sk_array and the other blocks as xschem schematics with the models' own junction areas
-("extracted core" below). "CI run" is `bash .ci/run` in a clean clone of commit 4f82d8f
-on 8 cores with nothing else on the machine. It took 45 minutes and ended in SIGNOFF PASS
-for sk_array, SIGNOFF OPEN for sweepkeep and '91 passed, 0 failed'; that commit had no
-rtl or flow bench yet. "Design run" is `signoff sim CONFIG BENCH --corner C` or the make
+("extracted core" below). "CI run" is `bash .ci/run` in a clean clone of commit a68986c
+on 8 cores with nothing else on the machine. It took 44.5 minutes and ended in SIGNOFF
+PASS for sk_array, SIGNOFF OPEN for sweepkeep (only model_agreement failing, on
+signoff/pending) and '91 passed, 0 failed'. "Design run" is `signoff sim CONFIG BENCH --corner C` or the make
 target named. Every open row is in signoff/pending with its reason.
 
 | # | row | limit | figure | corner | netlist | run |
@@ -59,8 +59,8 @@ target named. Every open row is in signoff/pending with its reason.
 | - | loop_stability | >= 45 deg | 47.4 deg at least (ff_hot, bleed on, code 15), up to 75.9 | all five | extracted core | loop, CI run |
 | - | dead_rail_startup | <= 15 mV | 3.74 mV at most (ff_hot, code 15) | all five | extracted core | deadrail, CI run |
 | - | model_agreement | <= 1 code | not measured (model bench not written) | all | - | - |
-| - | logic_bench, logic_reset | 0 | 0 failures, 0 unknown output bits | - | RTL, model | rtl, design run (`make rtlbench`) |
-| - | flow_violations, setup and hold slack | 0, >= 0 ns | 0 violations, 4.162 ns setup (slow), 0.095 ns hold (fast) | - | routed sk_ctrl | flow, design run (`make flow`) |
+| - | logic_bench, logic_reset | 0 | 0 failures, 0 unknown output bits | - | RTL, model | rtl, CI run |
+| - | flow_violations, setup and hold slack | 0, >= 0 ns | 0 violations, 4.162 ns setup (slow), 0.095 ns hold (fast) | - | routed sk_ctrl | flow, CI run |
 | - | core area | reported | 4,581 um2 | - | drawn | sk_array, CI run |
 
 The calibration in the chip runs (CI run): the canaries tripped at code 4 (tt), 5
@@ -86,7 +86,7 @@ devices), and the project's own LU.b and wide-line spacing checks find no violat
 The planted layout fault (a word-line contact left out of the cell) is caught by LVS, and
 the planted regulator fault (the floor load's gate on the wrong bias line) by the deadrail
 row at every corner (CI run). The planted logic fault (the guard added without saturation)
-fails the rtl bench (design run on a patched copy).
+fails the rtl bench (CI run).
 
 ![sk_array as drawn](doc/sk_array_layout.png)
 
@@ -138,17 +138,17 @@ Wall time of each bench in the CI run (8 cores, nothing else running):
 
 | bench | runs | wall time a run |
 |---|---|---|
-| chip | 5 corners | 38.5-41.9 min (16,093-18,186 timepoints, 2,299-2,502 s of analysis) |
-| drv | 10 samples at each of 5 corners | 0.9-1.6 min |
-| loop | 4 cases at each of 5 corners | 0.2-2.7 min |
-| deadrail | 2 codes at each of 5 corners, and again under the planted fault | 0.9-1.1 min |
-| read | ss_cold, tt | 7.9-8.2 min |
-| reg | tt | 3.9 min |
+| chip | 5 corners | 37.6-40.6 min (16,093-18,186 timepoints) |
+| drv | 10 samples at each of 5 corners | 0.8-1.5 min |
+| loop | 4 cases at each of 5 corners | 0.2-2.3 min |
+| deadrail | 2 codes at each of 5 corners, and again under the planted fault | 0.8-1.0 min |
+| read | ss_cold, tt | 7.8-8.0 min |
+| reg | tt | 3.7 min |
 | iret (sk_array) | 3 corners | under 1 min |
-| rtl | once | about 20 s (design run) |
-| flow | once | about 3.4 min on one core (design run) |
+| rtl | once, and again under the planted logic fault | under 1 min |
+| flow | once | about 3.4 min on one core (design run; in CI it runs beside the chip corners) |
 
-CI took 45 minutes, over the 40 that the budget sets. The chip bench is the critical path:
+CI took 44.5 minutes, over the 40 that the budget sets. The chip bench is the critical path:
 each corner takes about 40 minutes with every core busy, over the 25 minutes a corner
 alone of the budget (R15). Every tolerance looser than the deck's stopped at ss_cold at
 the first header pulse (note "Chip bench: the NaN stops"), so this stays open in

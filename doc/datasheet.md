@@ -111,7 +111,7 @@ opens earlier than two cycles after the header turns on.
 
 ## Results
 Each figure below names the run that made it. "CI run" is the CI check (`signoff run` on
-both configurations) of commit 4f82d8f. "Design run" is one bench run by `signoff sim` or by the make
+both configurations) of commit a68986c. "Design run" is one bench run by `signoff sim` or by the make
 target named. "Extracted core" means sk_array as extracted by Magic (capacitance only)
 with the other blocks as xschem schematics with the models' junction areas. The corners
 are tt, ss_cold (ss, 1.08 V, -20 C), ff_hot (ff, 1.32 V, 85 C), sf_cold and fs_hot.
@@ -171,7 +171,7 @@ below their trip, which is more than a third of the 2 us dwell (drv, CI run).
 ![Rail of the chip run at tt](plot_calibration.png)
 
 The rail of the tt chip run over the whole run, with the code of each dwell end, the
-trip at code 4 and the hold at cal_code 6 (CI run of 4f82d8f, chip bench at tt, extracted
+trip at code 4 and the hold at cal_code 6 (CI run of a68986c, chip bench at tt, extracted
 core with sk_array extracted and the other blocks schematic). The rail is at VDD wherever
 the header is on, in the power-up pump, at the canary read after each step and in the
 active phase with the writes and reads.
@@ -180,7 +180,7 @@ active phase with the writes and reads.
 
 The canary trip and the array's retention voltage for the ten mismatch draws at each
 corner, with the sleep rail V(cal_code) of each corner's chip run (drv and chip benches,
-CI run of 4f82d8f, extracted core with sk_array extracted and the other blocks
+CI run of a68986c, extracted core with sk_array extracted and the other blocks
 schematic). The open markers sit at the sweep's floor, so each margin is a lower bound.
 
 ## Retention current
@@ -195,13 +195,13 @@ The final-sleep current of the array with its canary row, read at VARR over the 
 | sf_cold | 5 | 398.5 mV | 0.11 nA |
 | fs_hot | 5 | 398.4 mV | 26.8 nA |
 
-Chip bench, CI run of 4f82d8f, extracted core, nominal devices. The regulator's own
+Chip bench, CI run of a68986c, extracted core, nominal devices. The regulator's own
 current in retention is 669.1 nA at tt and code 15 (reg bench, CI run).
 
 ![Retention current by corner](plot_retention_current.png)
 
 The retention current of each corner's chip run in the final sleep, on a log scale, with
-the 150 nA limit and the 80 nA stretch (chip bench, CI run of 4f82d8f, extracted core
+the 150 nA limit and the 80 nA stretch (chip bench, CI run of a68986c, extracted core
 with sk_array extracted and the other blocks schematic).
 
 ## The bit cell
@@ -227,7 +227,7 @@ not close that gap, because the current rises only 5 % from 0.30 to 0.45 V.
 
 The drawn core sk_array with its canary row, 86.72 x 51.19 um (`make png`, drawn). It
 has no DRC error in the kit's KLayout deck and matches its schematic in LVS with 3,280
-devices (CI run of 4f82d8f). The project's own LU.b and wide-line spacing checks find no
+devices (CI run of a68986c). The project's own LU.b and wide-line spacing checks find no
 violation (`make rules`).
 
 ## Plots
@@ -238,4 +238,4 @@ draws 1-10 at each corner. `make plots DRVSWEEP=build/drvsweep` takes the drv dr
 the `make drvsweep` runs instead. The script writes each plot as an SVG into build/plots
 and converts it to PNG with ImageMagick. A missing or garbled input stops it with a
 non-zero exit before any plot in doc/ is replaced. The plots in this document were made
-from the CI run of 4f82d8f.
+from the CI run of a68986c.
