@@ -3,7 +3,7 @@ XBIAS REG_EN IBP IBN VDD VSS sk_bias
 XLKB REG_EN IBP LKB VDD VSS sk_lkbias
 XOTA TAP VREF G IBP VDD VSS sk_ota5t
 XSTR VRAIL CODE3 CODE2 CODE1 CODE0 TAP VDD VSS sk_rstring
-XBLD VRAIL BLEED_EN IBN VSS sk_bleed
+XBLD VRAIL BLEED_EN IBN IBP VREF VDD VSS sk_bleed
 XPASS VRAIL G GB C3B VDD sk_regpass
 XFLR VRAIL IBN VSS sk_regfloor
 

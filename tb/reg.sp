@@ -74,8 +74,9 @@ Xpm0 m0c ceil vdp vdp vdp sk_regpass
 Xpb0 b0c ceil ceil vdp vdp sk_regpass
 Vbl7 bl7 0 {0.7*kcopy}
 Vbl2 bl2 0 {0.25*kcopy}
-Xbl7 bl7 vdb ibn2 0 sk_bleed
-Xbl2 bl2 vdb ibn2 0 sk_bleed
+Vdbl vdbl 0 {vdd*kcopy}
+Xbl7 bl7 vdb ibn2 ibp2 r2 vdbl 0 sk_bleed
+Xbl2 bl2 vdb ibn2 ibp2 r2 vdbl 0 sk_bleed
 Vst st 0 {0.7*kcopy}
 Vdst vdst 0 {vdd*kcopy}
 Xst st vdst vdst vdst vdst tapc vdst 0 sk_rstring

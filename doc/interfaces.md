@@ -32,7 +32,7 @@ code 0 is 0.25 V.
 | sk_header | HDR_EN VRAIL VDD VSS |
 | sk_ota5t | INP INN OUT IBP VDD VSS |
 | sk_rstring | VRAIL CODE3..CODE0 TAP VDD VSS |
-| sk_bleed | VRAIL BLEED_EN IBN VSS |
+| sk_bleed | VRAIL BLEED_EN IBN IBP VREF VDD VSS (IBP and VREF: a copy of the OTA tail at its ceiling, for the replica of the pass) |
 | sk_bias | REG_EN IBP IBN VDD VSS |
 | sk_lkbias | REG_EN IBP LKB VDD VSS |
 | sk_regulator | VREF CODE3..CODE0 REG_EN BLEED_EN CAP_EN VRAIL LKB VDD VSS (LKB: the canary sinks' bias from its sk_lkbias, to sk_array in sk_macro) |
