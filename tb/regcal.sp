@@ -3,8 +3,8 @@ regcal: sk_regulator through one calibration step, bleed on, with the real array
 .include $ROOT/spice/sk_regulator.spice
 .options klu
 
-* code: the step's code; canary: 1 while the canaries hold their written 1 (every step above
-* the trip), 0 once they have flipped (parked, their sinks idle: the lightest load)
+* The step's code, and canary 1 while the canaries hold their written 1 (every step above
+* the trip) or 0 once they have flipped and their sinks idle (the lightest load)
 .param code=15 canary=1
 .param pc3={floor(code/8)} pc2={floor(code/4)-2*floor(code/8)}
 .param pc1={floor(code/2)-2*floor(code/4)} pc0={code-2*floor(code/2)}
@@ -36,8 +36,9 @@ Xarr z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z z
 + z z z z z z z z z z z z z z varr 0 lkb sk_array
 
 * START OF THE STEP
-* Rail and cap one code above the step's code, held for the operating point and released at
-* 0 s: the cap holds the last code's voltage. Data cells hold 0, the canaries their state.
+* Rail and cap start one code above the step's code, since the cap holds the last code's
+* voltage. They are held for the operating point and released at 0 s. The data cells hold 0
+* and the canaries their state.
 .ic v(vrail)={vstart} v(xreg.cz)={vstart} v(xreg.ct)={vstart} v(xreg.xc.1)={vstart}
 .ic v(xarr.xr0.xc15.q)=0 v(xarr.xr0.xc14.q)=0 v(xarr.xr0.xc13.q)=0 v(xarr.xr0.xc12.q)=0 v(xarr.xr0.xc11.q)=0 v(xarr.xr0.xc10.q)=0 v(xarr.xr0.xc9.q)=0 v(xarr.xr0.xc8.q)=0 v(xarr.xr0.xc7.q)=0 v(xarr.xr0.xc6.q)=0 v(xarr.xr0.xc5.q)=0 v(xarr.xr0.xc4.q)=0 v(xarr.xr0.xc3.q)=0 v(xarr.xr0.xc2.q)=0 v(xarr.xr0.xc1.q)=0 v(xarr.xr0.xc0.q)=0
 .ic v(xarr.xr1.xc15.q)=0 v(xarr.xr1.xc14.q)=0 v(xarr.xr1.xc13.q)=0 v(xarr.xr1.xc12.q)=0 v(xarr.xr1.xc11.q)=0 v(xarr.xr1.xc10.q)=0 v(xarr.xr1.xc9.q)=0 v(xarr.xr1.xc8.q)=0 v(xarr.xr1.xc7.q)=0 v(xarr.xr1.xc6.q)=0 v(xarr.xr1.xc5.q)=0 v(xarr.xr1.xc4.q)=0 v(xarr.xr1.xc3.q)=0 v(xarr.xr1.xc2.q)=0 v(xarr.xr1.xc1.q)=0 v(xarr.xr1.xc0.q)=0
