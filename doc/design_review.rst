@@ -4,7 +4,8 @@ sweep-keep: design review
 This table holds every fault that the design reviews found, with its failing
 case, its severity, the fix or the reason for none, the test or run that covers
 it, and its result. R1-R11 come from the review of the plan, R12-R21 from the
-review of the first landed circuit, and S1-S3 from a second reading of the plan.
+review of the first landed circuit, S1-S3 from a second reading of the plan, and C1
+from the crossing runs.
 A result names the run that made it and its netlist, and an open row names the
 part of the work that brings its result.
 
@@ -157,8 +158,8 @@ part of the work that brings its result.
      - The reg bench prints the rail error at codes 0, 7 and 15 with the
        canaries holding 1 and parked, at every corner. The chip bench's
        dwell-end errors are within 15 mV.
-     - Met at every corner: worst dwell-end error 2.4 mV (tt), 5.7 (ss_cold),
-       5.5 (ff_hot), 8.0 (sf_cold), 2.9 (fs_hot) (chip, CI run of a68986c,
+     - Met at every corner: worst dwell-end error 1.3 mV (tt), 3.6 (ss_cold),
+       5.4 (ff_hot), 2.4 (sf_cold), 10.1 (fs_hot) (chip, CI run of 53be7fe,
        extracted core); the sinks were also halved (note "Calibration: the
        canary load carried through the whole step"). reg: canaries holding 1,
        codes 15 and 7, -0.99 to -7.67 mV at the five corners (design runs,
@@ -309,7 +310,7 @@ part of the work that brings its result.
        voltage.
      - The chip bench prints the rail error at every dwell end and fails the
        function row if any is over 15 mV.
-     - Built. Every dwell-end rail within 8.0 mV at all five corners (R12).
+     - Built. Every dwell-end rail within 10.1 mV at all five corners (R12).
    * - S3
      - If the model took its canary voltage from drv and the model bench
        compared with the same figure, the agreement would be zero even when the
@@ -319,3 +320,10 @@ part of the work that brings its result.
        bench's transistor calibration at the same corner and guard.
      - The model bench (model_agreement) at every corner.
      - Open (model).
+   * - C1
+     - At ff, 1.32 V, 85 C, wcs passives, the bleed sank less than the pass's
+       ceiling leakage.
+     - high
+     - The bleed mirrors main0 at a copy of that ceiling.
+     - cal_rail_error, crossings configuration.
+     - Met, 10.3 mV (CI run of 11f9aff, extracted core).

@@ -11,7 +11,8 @@ The macro holds the bit-cell array sk_array (16 rows and the canary row, the dra
 core), the row decoder with its input latches, 16 write drivers, 16 single-ended column
 reads, a PMOS power header and the retention regulator. The regulator is a five-transistor
 OTA with a PMOS input pair driving a segmented PMOS pass device, with an rhigh string for
-its feedback tap, a switched bleed and a switched cap_cmim on the rail. The calibration
+its feedback tap, a switched bleed that follows what the pass leaks at the OTA's ceiling,
+and a switched cap_cmim on the rail. The calibration
 search and the sleep and wake sequencer are the SystemVerilog block sk_ctrl, which drives
 every control pin of the macro.
 
@@ -111,7 +112,8 @@ opens earlier than two cycles after the header turns on.
 
 ## Results
 Each figure below names the run that made it. "CI run" is the CI check (`signoff run` on
-both configurations) of commit a68986c. "Design run" is one bench run by `signoff sim` or by the make
+the three configurations) of commit 53be7fe, in which one loop case gave no figure (see
+loop_stability). "Design run" is one bench run by `signoff sim` or by the make
 target named. "Extracted core" means sk_array as extracted by Magic (capacitance only)
 with the other blocks as xschem schematics with the models' junction areas. The corners
 are tt, ss_cold (ss, 1.08 V, -20 C), ff_hot (ff, 1.32 V, 85 C), sf_cold and fs_hot.
@@ -127,21 +129,22 @@ are tt, ss_cold (ss, 1.08 V, -20 C), ff_hot (ff, 1.32 V, 85 C), sf_cold and fs_h
 | 4 | read_access: clock edge to data out | <= 5 ns | 2.08 ns | ss_cold | extracted core | read, CI run |
 | 5 | wake_to_read: wake edge to the first correct read | <= 150 ns | 122.1 ns (121.4-121.8 ns at the other corners) | ss_cold | extracted core | chip, CI run |
 | 6 | read_energy per 16-bit word | <= 2 pJ | 1.51 pJ | tt | extracted core | read, CI run |
-| 7 | regulator_current in retention, string included | <= 1000 nA | 669.1 nA | tt | extracted core | reg, CI run |
-| - | loop_stability: phase margin, bleed on and off, codes 0 and 15 | >= 45 deg | 47.4 deg at least (ff_hot, bleed on, code 15), up to 75.9 deg | all five | extracted core | loop, CI run |
-| - | dead_rail_startup: rail error after start-up from a dead rail | <= 15 mV | 3.74 mV at most (ff_hot, code 15) | all five | extracted core | deadrail, CI run |
+| 7 | regulator_current in retention, string included | <= 1000 nA | 669.4 nA | tt | extracted core | reg, CI run |
+| - | loop_stability: phase margin, bleed on and off, codes 0 and 15 | >= 45 deg | 47.3 deg at least (ff_hot, bleed on, code 15), up to 69.5 deg | all five | extracted core | loop, design runs of 11f9aff (in the CI run of 53be7fe the case ss_cold, bleed off, code 0 gave no figure, for want of hints for the bleed's new nodes) |
+| - | dead_rail_startup: rail error after start-up from a dead rail | <= 15 mV | 3.70 mV at most (ff_hot, code 15) | all five | extracted core | deadrail, CI run |
+| - | cal_rail_error: rail at the end of a calibration step against V(code) | <= 15 mV | 10.3 mV at most (ff_hot_wcs), 7.3 mV at ss_cold_bcs | the two crossings | extracted core | regcal, CI run of 11f9aff |
 | - | model_agreement: the model's chosen code against the transistor trip | <= 1 code | not measured, since the model bench is not written | all | - | - |
-| - | logic_bench and logic_reset | 0 failures, 0 unknown bits | 0 failures, 0 unknown output bits | - | RTL, model | rtl, design run (`make rtlbench`) |
-| - | flow_violations, setup slack and hold slack | 0, >= 0 ns, >= 0 ns | 0 violations, 4.162 ns setup (slow), 0.095 ns hold (fast) | - | routed sk_ctrl | flow, design run (`make flow`) |
+| - | logic_bench and logic_reset | 0 failures, 0 unknown bits | 0 failures, 0 unknown output bits | - | RTL, model | rtl, CI run |
+| - | flow_violations, setup slack and hold slack | 0, >= 0 ns, >= 0 ns | 0 violations, 4.162 ns setup (slow), 0.095 ns hold (fast) | - | routed sk_ctrl | flow, CI run |
 | - | core area | reported | 4,581 um2 | - | drawn | sk_array, CI run |
 
 The specification names row 7 on the schematic. The regulator is simulated as a
 schematic there, with the extracted core as its load. The CI run ended in SIGNOFF PASS
-for sk_array and SIGNOFF OPEN for sweepkeep, with every open row on the pending list.
-That commit had no rtl or flow bench, so those rows come from design runs. The model
-bench is not written, and the array's own retention voltage, the crossings of the corner
-ranges that were not run and the cost of the chip bench (about 40 minutes a corner in CI)
-stay open.
+for crossings and sk_array and SIGNOFF FAIL for sweepkeep, whose only failure off the
+pending list was the loop case named above. The model bench is not written, and the
+array's own retention voltage, the crossings of the corner ranges that were not run or
+that fail (the note "Crossings of the corner ranges") and the cost of the chip bench
+(72-75 minutes of analysis a corner in that CI run) stay open.
 
 ## Calibration over corners and mismatch
 The chip runs calibrate with nominal devices, one run a corner, with guard 2. The drv
@@ -155,18 +158,23 @@ lost a cell.
 
 | corner | chip trip_code (V) | chip cal_code (V) | canary_trip_mv, 10 draws | array_drv_mv, drv floor | margin_mv, least | array retention voltage, `make drvsweep` |
 |---|---|---|---|---|---|---|
-| tt | 4 (0.37) | 6 (0.43) | 360-390 | 202.5 (floor) in all | 157.5 | 102.5-120 mV, draws 1-10 |
+| tt | 3 (0.34) | 5 (0.40) | 360-390 | 202.5 (floor) in all | 157.5 | 102.5-120 mV, draws 1-10 |
 | ss_cold | 5 (0.40) | 7 (0.46) | 410-435 | 202.5 (floor) in all | 207.5 | 122.5-147.5 mV, 9 of draws 1-10 |
 | ff_hot | 1 (0.28) | 3 (0.34) | 280-315 | 202.5 (floor) in all | 77.5 | not run yet |
 | sf_cold | 3 (0.34) | 5 (0.40) | 350-375 | 202.5 (floor) in all | 147.5 | not run yet |
-| fs_hot | 3 (0.34) | 5 (0.40) | 340-370 | 202.5 (floor) in all | 137.5 | not run yet |
+| fs_hot | 2 (0.31) | 4 (0.37) | 340-370 | 202.5 (floor) in all | 137.5 | not run yet |
 
 Chip and drv columns: CI run, extracted core. In the chip runs every dwell-end rail was
-within 2.4 (tt), 5.7 (ss_cold), 5.5 (ff_hot), 8.0 (sf_cold) and 2.9 mV (fs_hot) of its
-code, and the hold rail within 1.1, 3.1, 5.1, 1.6 and 4.2 mV of V(cal_code). A chip trip
+within 1.3 (tt), 3.6 (ss_cold), 5.4 (ff_hot), 2.4 (sf_cold) and 10.1 mV (fs_hot) of its
+code, and the hold rail within 3.2, 4.3, 5.0, 2.9 and 12.3 mV of V(cal_code). A chip trip
 at code c means that the canaries held at V(c + 1) and failed at V(c). That interval
-overlaps the spread of the drv trips at every corner. At ss_cold the canaries take 650-848 ns to flip one code
+overlaps the spread of the drv trips at four corners and touches it at fs_hot, where the
+canaries held at 0.34 V, the lowest drv trip there. At ss_cold the canaries take 650-848 ns to flip one code
 below their trip, which is more than a third of the 2 us dwell (drv, CI run).
+
+The three plots below were made from the CI run of a68986c, with the earlier bleed (17
+bias units). In the CI run of 53be7fe the tt trip is at code 3 and cal_code 5, and fs_hot
+sleeps at code 4 with 26.2 nA.
 
 ![Rail of the chip run at tt](plot_calibration.png)
 
@@ -183,20 +191,43 @@ corner, with the sleep rail V(cal_code) of each corner's chip run (drv and chip 
 CI run of a68986c, extracted core with sk_array extracted and the other blocks
 schematic). The open markers sit at the sweep's floor, so each margin is a lower bound.
 
+## Crossings of the corner ranges
+The five corners pair ff with the passives (rhigh, rppd, cap_cmim) at bcs and ss with
+them at wcs. The calibration step is also judged with the passives opposite to the MOS,
+at ff_hot_wcs (ff, 1.32 V, 85 C, passives wcs) and ss_cold_bcs (ss, 1.08 V, -20 C,
+passives bcs), by the row cal_rail_error of signoff/crossings.toml. The regcal bench
+holds the regulator with the extracted array through one step, from one code above, with
+BLEED_EN high for 4 us, and the rail must end within 15 mV of V(code) at codes 0, 6 and
+15 with the canaries holding 1 or flipped.
+
+| crossing | calibration step, worst rail error | regulator in retention at code 15 | run |
+|---|---|---|---|
+| ff_hot_wcs | 10.3 mV (code 15, canaries holding 1) | 467 nA, +15.5 mV, over the 15 mV of the hold; in the chip run the hold at cal_code 1 starts 47.6 mV high, and the function fails there | CI run of 11f9aff (regcal), design run (reg) |
+| ss_cold_bcs | 7.3 mV (code 15, canaries holding 1) | 991 nA, -13.4 mV | CI run of 11f9aff (regcal), design run (reg) |
+| ff, 1.08 V, 85 C, passives bcs | 27.0 mV (code 15, canaries holding 1), the calibration fails | 794 nA, -32.3 mV, and the deadrail row fails (32.0 mV) | design runs |
+
+The bleed follows the current that the pass leaks at the OTA's ceiling, by MOS corner
+and VDD. It sinks 151 nA at ss_cold, 258 nA at tt, 705 nA at ff_hot, 703 nA at
+ff_hot_wcs and 271 nA at ss_cold_bcs with the rail at 0.70 V (DC, schematic, design
+run). At ff, 1.08 V, 85 C the main pass segments cannot source the code-15 load, so the
+regulator does not hold code 15 there in retention or in the calibration. Both are open
+(signoff/pending). The other crossings and the chip run at ff_hot_wcs are in the note
+"Crossings of the corner ranges".
+
 ## Retention current
 The final-sleep current of the array with its canary row, read at VARR over the last
 1 us of each chip run, with the clock stopped and the rail at V(cal_code):
 
 | corner | cal_code | final-sleep rail | iret_na |
 |---|---|---|---|
-| tt | 6 | 429.1 mV | 0.69 nA |
+| tt | 5 | 399.3 mV | 0.66 nA |
 | ss_cold | 7 | 456.9 mV | 0.06 nA |
 | ff_hot | 3 | 336.6 mV | 87.6 nA |
 | sf_cold | 5 | 398.5 mV | 0.11 nA |
-| fs_hot | 5 | 398.4 mV | 26.8 nA |
+| fs_hot | 4 | 369.1 mV | 26.2 nA |
 
-Chip bench, CI run of a68986c, extracted core, nominal devices. The regulator's own
-current in retention is 669.1 nA at tt and code 15 (reg bench, CI run).
+Chip bench, CI run of 53be7fe, extracted core, nominal devices. The regulator's own
+current in retention is 669.4 nA at tt and code 15 (reg bench, CI run).
 
 ![Retention current by corner](plot_retention_current.png)
 
