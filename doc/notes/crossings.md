@@ -94,7 +94,7 @@ edited, with ngspice in the copy (extracted core):
 | X5 | read | access_ns, energy_pj | 5 ns, 2 pJ | 0.874 and 1.976, pass |
 | X6 | read | access_ns, energy_pj | 5 ns, 2 pJ | 2.0839 and 1.2027, pass |
 
-drv and deadrail were not run at X5 and X6.
+deadrail was not run at X5 and X6, and drv only once at X5, with nominal devices (below).
 
 The reg rows at X2, X5 and X6 and the deadrail row at X2 were run again after the bleed
 changed (note "Regulator: the bleed against the pass with the passives opposite to the
@@ -119,7 +119,7 @@ canaries holding their written 1 and with them flipped (CI run of 11f9aff):
 
 The bleed follows what the pass leaks at the OTA's ceiling (note "Regulator: the bleed
 against the pass with the passives opposite to the MOS"). The chip bench at X5, run once
-by `signoff sim signoff/crossings.toml chip --corner ff_hot_wcs` (extracted core):
+with each bleed by `signoff sim signoff/crossings.toml chip --corner ff_hot_wcs` (extracted core):
 
 | figure | with the earlier bleed (17 bias units) | now |
 |---|---|---|
