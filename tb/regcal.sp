@@ -16,13 +16,20 @@ regcal: sk_regulator through one calibration step, bleed on, with the real array
 Vdd vdd 0 {vdd}
 Vref vrefs 0 0.25
 Rref vrefs vref 10k
-Vc3 c3 0 {vdd*pc3}
-Vc2 c2 0 {vdd*pc2}
-Vc1 c1 0 {vdd*pc1}
-Vc0 c0 0 {vdd*pc0}
-Ven en 0 {vdd}
-Vbl bl 0 {vdd}
-Vcap cap 0 {vdd}
+Vc3 c3s 0 {vdd*pc3}
+Vc2 c2s 0 {vdd*pc2}
+Vc1 c1s 0 {vdd*pc1}
+Vc0 c0s 0 {vdd*pc0}
+Ven ens 0 {vdd}
+Vbl bls 0 {vdd}
+Vcap caps 0 {vdd}
+Rc3 c3s c3 1k
+Rc2 c2s c2 1k
+Rc1 c1s c1 1k
+Rc0 c0s c0 1k
+Ren ens en 1k
+Rbl bls bl 1k
+Rcap caps cap 1k
 Vtarget target 0 {vcode}
 
 * REGULATOR AND LOAD
